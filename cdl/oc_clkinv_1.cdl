@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------
+*  oc_clkinv_1.cdl         Clock inverter with balanced edges
+* ----------------------------------------------------------------------
+
+.SUBCKT oc_clkinv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.24u l=0.13u
+.ENDS

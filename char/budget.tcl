@@ -1,0 +1,81 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------
+#  budget.tcl              Time of one characterisation run
+# ----------------------------------------------------------------------
+
+# Times two kinds of ngspice process at slow_1p08V_125C on the extracted
+# netlists: a start with a single transient, and a start with ten
+# transients stepped by alterparam and reset. The difference over nine
+# is the time of one run once the models are loaded.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+foreach file {corners deck} {
+    source [file join $here lib $file.tcl]
+}
+
+proc latch_deck {corner netlist repeats} {
+    set lines [list [deck::header "sg13g2_dlhq_1 write and hold" $corner $netlist]]
+    lappend lines ".param vdd=[dict get $corner vdd] edge=50p"
+    lappend lines "Vvdd VDD 0 {vdd}"
+    lappend lines "Vvss VSS 0 0"
+    lappend lines "Vd D 0 PWL(0 0 1n 0 {1n+edge} {vdd} 3n {vdd} {3n+edge} 0)"
+    lappend lines "Vg GATE 0 PWL(0 0 0.5n 0 {0.5n+edge} {vdd} 2n {vdd} {2n+edge} 0 4n 0 {4n+edge} {vdd} 5n {vdd} {5n+edge} 0)"
+    lappend lines "Cload Q 0 10f"
+    lappend lines "Xdut Q D GATE VDD VSS sg13g2_dlhq_1"
+    lappend lines ".control"
+    for {set run 0} {$run < $repeats} {incr run} {
+        lappend lines "alterparam edge=[expr {50 + $run}]p"
+        lappend lines "reset"
+        lappend lines "tran 1p 6n 0 10p"
+        lappend lines "meas tran q_rise when v(q)=[expr {[dict get $corner vdd] / 2}] rise=1"
+        lappend lines "echo RUN $run \$&q_rise"
+        lappend lines "destroy all"
+    }
+    lappend lines "quit"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+proc clkinv_deck {corner netlist repeats} {
+    set lines [list [deck::header "oc_clkinv_1 one edge pair" $corner $netlist]]
+    lappend lines ".param vdd=[dict get $corner vdd] edge=50p"
+    lappend lines "Vvdd VDD 0 {vdd}"
+    lappend lines "Vvss VSS 0 0"
+    lappend lines "Vin A 0 PWL(0 0 0.1n 0 {0.1n+edge} {vdd} 2n {vdd} {2n+edge} 0)"
+    lappend lines "Cload Y 0 23.4f"
+    lappend lines "Xdut A Y VDD VSS oc_clkinv_1"
+    lappend lines ".control"
+    for {set run 0} {$run < $repeats} {incr run} {
+        lappend lines "alterparam edge=[expr {50 + $run}]p"
+        lappend lines "reset"
+        lappend lines "tran 1p 4n 0 10p"
+        lappend lines "meas tran y_fall when v(y)=[expr {[dict get $corner vdd] / 2}] fall=1"
+        lappend lines "echo RUN $run \$&y_fall"
+        lappend lines "destroy all"
+    }
+    lappend lines "quit"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+proc timed {dir text count} {
+    set started [clock microseconds]
+    deck::run $dir $text RUN $count
+    return [expr {([clock microseconds] - $started) / 1e6}]
+}
+
+set corner [corners::get slow_1p08V_125C]
+set folder [file join $root build budget]
+foreach {cell maker} {oc_clkinv_1 clkinv_deck sg13g2_dlhq_1 latch_deck} {
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file readable $netlist]} {
+        puts stderr "budget: $netlist: file missing"
+        exit 1
+    }
+    set single [timed [file join $folder $cell.1] [$maker $corner $netlist 1] 1]
+    set ten [timed [file join $folder $cell.10] [$maker $corner $netlist 10] 10]
+    puts [format "%-14s start and one run %.2f s, one more run %.3f s" $cell $single [expr {($ten - $single) / 9.0}]]
+}

@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------
+#  views.tcl               LEF and GDS of one built cell
+# ----------------------------------------------------------------------
+
+foreach name {OC_CELL OC_MAG_DIR OC_OUT_DIR} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "views.tcl: $name is not set"
+        exit 2
+    }
+}
+set cell $env(OC_CELL)
+set source [file join $env(OC_MAG_DIR) $cell.mag]
+if {![file readable $source]} {
+    puts stderr "views.tcl: $source: no such layout"
+    exit 1
+}
+
+set lef_dir [file join $env(OC_OUT_DIR) lef]
+set gds_dir [file join $env(OC_OUT_DIR) gds]
+file mkdir $lef_dir $gds_dir
+
+if {[catch {
+    magic::addpath $env(OC_MAG_DIR)
+    magic::load $cell -silent
+    if {[magic::cellname list self] ne $cell} {
+        error "$source did not load"
+    }
+    magic::select top cell
+    magic::lef write [file join $lef_dir $cell.lef] -toplayer
+    magic::gds write [file join $gds_dir $cell.gds]
+} message]} {
+    puts stderr "views.tcl: $cell: $message"
+    exit 1
+}
+exit 0

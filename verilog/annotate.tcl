@@ -1,0 +1,86 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------
+#  annotate.tcl            Specify delays from the Liberty
+# ----------------------------------------------------------------------
+
+# Each path "(IN => OUT) = (rise, fall);" takes cell_rise and cell_fall of
+# the IN to OUT arc at one table point: the second input slew and the
+# second load of the grid (96.6 ps, 23.4 fF on the kit's grid).
+
+set point {1 1}
+
+proc fail {message} {
+    puts stderr "annotate: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        fail "$path: file missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Table value of one timing group of the arc related -> pin
+proc table_value {path text pin related group point} {
+    set pin_start [string first "pin ($pin)" $text]
+    if {$pin_start < 0} {
+        fail "$path: no pin $pin"
+    }
+    set rest [string range $text $pin_start end]
+    set next_pin [string first "pin (" $rest 5]
+    if {$next_pin > 0} {
+        set rest [string range $rest 0 $next_pin]
+    }
+
+    foreach body [lrange [split [string map [list "timing ()" \x00] $rest] \x00] 1 end] {
+        if {![regexp {related_pin\s*:\s*"([^"]+)"} $body -> name] || $name ne $related} {
+            continue
+        }
+        set at [string first "$group (" $body]
+        if {$at < 0} {
+            fail "$path: $related to $pin has no $group"
+        }
+        if {![regexp {values \((.*?)\);} [string range $body $at end] -> values]} {
+            fail "$path: $related to $pin: $group has no values"
+        }
+        set rows [regexp -all -inline {"[^"]*"} $values]
+        lassign $point row column
+        set line [string trim [lindex $rows $row] {"}]
+        set value [string trim [lindex [split $line ,] $column]]
+        if {![string is double -strict $value]} {
+            fail "$path: $related to $pin: $group has no number at $point"
+        }
+        return $value
+    }
+    fail "$path: no timing arc from $related to $pin"
+}
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: annotate.tcl LIBERTY VERILOG"
+    exit 2
+}
+lassign $argv liberty verilog
+set library [slurp $liberty]
+set model [slurp $verilog]
+
+set paths 0
+set lines {}
+foreach line [split $model \n] {
+    if {[regexp {^(\s*)\((\w+)\s*=>\s*(\w+)\)\s*=\s*\([^)]*\);\s*$} $line -> indent related pin]} {
+        set rise [table_value $liberty $library $pin $related cell_rise $point]
+        set fall [table_value $liberty $library $pin $related cell_fall $point]
+        set line [format "%s(%s => %s) = (%.3f, %.3f);" $indent $related $pin $rise $fall]
+        incr paths
+    }
+    lappend lines $line
+}
+if {$paths == 0} {
+    fail "$verilog: no specify path to annotate"
+}
+set handle [open $verilog w]
+puts -nonewline $handle [join $lines \n]
+close $handle

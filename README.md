@@ -1,0 +1,77 @@
+# orthocheck
+
+orthocheck is a set of extra KLayout DRC, LVS and QA decks for IHP SG13G2
+standard cells, driven from Tcl, and the clock-cell library that proves
+them. The kit's own decks say whether a cell is legal. orthocheck adds
+whether a cell abuts safely, whether its pins can be reached from Metal2,
+whether its latches keep state, and how many sites it wastes against a
+constraint-graph compaction bound.
+
+The cells are drawn by the project. Each cell is a Tcl script in `layout/`
+that places the kit's `sg13_lv_nmos` and `sg13_lv_pmos` generators in
+Magic on a template derived from the kit's cells (`spec/template.tcl`) and
+writes `mag/<cell>.mag`. The CDL in `cdl/` is written by hand. LEF comes
+from Magic, Liberty from the project's own ngspice runs (`char/`) on the
+netlist that `signoff extract` writes, and the Verilog `specify` delays
+from the Liberty (`verilog/annotate.tcl`).
+
+## 1 Cells
+
+The library built so far is listed below. The cells still to come, and
+every deck and study not built yet, are rows of `signoff/pending`.
+
+| Cell | Function | Sites | Nearest kit cell |
+|------|----------|-------|------------------|
+| oc_clkinv_1 | clock inverter with balanced edges, Y = !A | 3 | sg13g2_inv_1 (3 sites) |
+
+## 2 Use
+
+Two commands set up and run everything, from the project's root:
+
+    make          # builds every cell from source and writes all views
+    make test     # unit tests, the build into build/, and signoff run
+
+`make` writes the committed views (`mag/`, `lef/`, `lib/<corner>/`,
+`verilog/`). `make test` builds the same views into `build/` and runs
+`signoff run signoff/central.toml`, whose rebuilt check compares them with
+the committed ones. It fails when a test or the sign-off fails.
+
+## 3 Tools
+
+The project needs the following tools on PATH, with `PDK_ROOT` holding
+`ihp-sg13g2` and `PYTHON_EXE` naming a Python that has the `klayout`
+module.
+
+| Tool | Used for |
+|------|----------|
+| signoff | sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, rebuilt views, routed block |
+| Magic 8.3 | layout build, LEF and GDS |
+| ngspice 45 | characterisation |
+| KLayout 0.30 (Python module) | template derivation and layout tests |
+| tclsh 8.6 with tcllib | build scripts, characteriser, Tcl tests |
+| GNU make | the two commands above |
+
+Python packages for the tests (`requirements.txt`) are installed by `make
+test` into `build/venv`. `.ci/run` installs the Debian packages and runs
+`make test`.
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending` with its reason. No release is cut while
+`signoff/pending` holds a row.
+
+## 4 Layout
+
+| Folder | Contents |
+|--------|----------|
+| `spec/` | cell template and its generator, specification benches |
+| `tech/` | rule look-up by key from the kit's JSON rule file |
+| `layout/`, `layout/lib/` | cell build scripts and shared procedures |
+| `mag/`, `cdl/`, `lef/`, `lib/`, `verilog/` | views |
+| `char/` | characterisation |
+| `signoff/` | configurations, locked limits, pending list |
+| `tests/` | unit tests, `cases/`, `fixtures/`, `misses.txt` |
+| `doc/` | design review table, budget, cell and deck descriptions |
+
+The locked limits under `signoff/` are copied from the shared lock with
+`rsync -rl --exclude pending ../shared/lock/ .` and must not be edited.
