@@ -145,7 +145,7 @@ proc main {argv} {
     foreach arc [dict get $cell arcs] {
         lassign $arc related output
         lassign [deck::combinational $cell $corner $netlist $ports $arc $slews $loads] text points
-        set results [deck::run [file join $folder $related-$output] $text POINT [llength $points]]
+        set results [deck::run [file join $folder $related-$output] $text POINT [llength $points] 12]
         incr runs [llength $points]
         lappend arcs [arc_tables $arc $corner $points $results $slews $loads]
 
@@ -163,7 +163,7 @@ proc main {argv} {
     # leakage
     set states [dict get $cell leakage]
     set text [deck::leakage $cell $corner $netlist $ports $states]
-    set results [deck::run [file join $folder leakage] $text STATE [llength $states]]
+    set results [deck::run [file join $folder leakage] $text STATE [llength $states] 1]
     incr runs [llength $states]
     set leakage {}
     foreach state $states values $results {

@@ -206,8 +206,9 @@ proc deck::leakage {cell corner netlist ports states} {
 #  Running
 # ----------------------------------------------------------------------
 
-# Runs one deck in its own folder and returns the lines that start with tag
-proc deck::run {dir text tag count} {
+# Runs one deck in its own folder and returns the values of the count
+# lines that start with tag; width, when given, is the values a line holds
+proc deck::run {dir text tag count {width 0}} {
     file mkdir $dir
     deck::write_spiceinit $dir
     set path [file join $dir deck.sp]
@@ -227,7 +228,7 @@ proc deck::run {dir text tag count} {
     set handle [open $log]
     set output [read $handle]
     close $handle
-    foreach pattern {{^Error} {^\s*Error} {failed} {Warning: .* not found}} {
+    foreach pattern {{^\s*Error.*$} {^.*failed.*$} {^.*Warning: .* not found.*$}} {
         if {[regexp -line -nocase $pattern $output line]} {
             error "deck: $path: ngspice reported '[string trim $line]'; see $log"
         }
@@ -236,6 +237,9 @@ proc deck::run {dir text tag count} {
     foreach line [split $output \n] {
         if {[lindex $line 0] eq $tag} {
             set values [lrange $line 2 end]
+            if {[llength $values] == 0 || $width > 0 && [llength $values] != $width} {
+                error "deck: $log: $tag line holds [llength $values] values: $line"
+            }
             foreach value $values {
                 if {![string is double -strict $value]} {
                     error "deck: $log: unparsed $tag line: $line"

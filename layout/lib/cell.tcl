@@ -6,10 +6,11 @@ namespace eval oc {
     variable root      [file normalize [file join [file dirname [info script]] .. ..]]
     variable cell      ""
     variable width     0
-    variable grid      5
-    variable timestamp 1767225600
     variable devices   0
     variable port_order {}
+
+    # Fixed, so that a rebuilt .mag equals the committed one
+    variable timestamp 1767225600
 }
 
 source [file join $oc::root spec template.tcl]
@@ -80,7 +81,6 @@ proc oc::cell_begin {name sites ports} {
 
 proc oc::frame {} {
     variable width
-    set height $template::site_height
     set overhang $template::nwell_overhang
 
     # rails
@@ -189,12 +189,6 @@ proc oc::pin {name layer x1 y1 x2 y2 direction {use signal}} {
     magic::port make [expr {$index + 1}]
     magic::port use $use
     magic::port class $direction
-}
-
-# Storage nodes carry a plain label, so LVS extras can find them by name
-proc oc::node {name layer x1 y1 x2 y2} {
-    oc::box $x1 $y1 $x2 $y2
-    magic::label $name c $layer
 }
 
 # ----------------------------------------------------------------------

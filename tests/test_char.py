@@ -1,0 +1,403 @@
+# ----------------------------------------------------------------------
+#  test_char.py            Characterisation against independent checks
+# ----------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+ROOT      = pathlib.Path(__file__).resolve().parent.parent
+CHAR      = ROOT / "char" / "char.tcl"
+CORNERS   = ROOT / "char" / "lib" / "corners.tcl"
+LIMITS    = ROOT / "signoff" / "central.limits.toml"
+ANNOTATE  = ROOT / "verilog" / "annotate.tcl"
+VERILOG   = ROOT / "verilog" / "oc_clkinv_1.v"
+EXTRACTED = ROOT / "build" / "extracted" / "oc_clkinv_1.spice"
+CELL      = "oc_clkinv_1"
+
+# Kit conventions for the Liberty tables
+DELAY_SHARE = 0.5
+SLEW_LOW    = 0.2
+SLEW_HIGH   = 0.8
+RAMP_SHARE  = 0.6
+
+# Enough polls to outlast any characterisation run; each poll reads /proc once
+POLL_LIMIT  = 2_000_000
+MIN_SAMPLES = 5
+
+GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class LibertyParseError(Exception):
+    pass
+
+
+def kit_root():
+    return pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+
+
+def clean_environment(tmp_path):
+    home = tmp_path / "home"
+    home.mkdir(exist_ok=True)
+    return dict(os.environ, HOME=str(home))
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    if not EXTRACTED.is_file():
+        work = tmp_path_factory.mktemp("extract")
+        result = subprocess.run(["signoff", "extract", "signoff/central.toml", CELL], cwd=ROOT,
+                                env=clean_environment(work), capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, timeout=300)
+        assert result.returncode == 0, result.stdout + result.stderr
+    assert EXTRACTED.is_file(), f"{EXTRACTED}: not written by signoff extract"
+    return EXTRACTED
+
+
+# ----------------------------------------------------------------------
+#  Liberty tables
+# ----------------------------------------------------------------------
+
+def parse_numbers(text, path, what):
+    values = []
+    for word in text.split(","):
+        try:
+            values.append(float(word))
+        except ValueError:
+            raise LibertyParseError(f"{path}: {what}: {word.strip()!r} is not a number") from None
+    return values
+
+
+def read_tables(path):
+    text = pathlib.Path(path).read_text()
+    tables = {}
+    for group in GROUPS:
+        pattern = (group + r"\s*\(\s*\w+\s*\)\s*\{\s*"
+                   r'index_1\s*\(\s*"([^"]*)"\s*\)\s*;\s*'
+                   r'index_2\s*\(\s*"([^"]*)"\s*\)\s*;\s*'
+                   r"values\s*\((.*?)\)\s*;")
+        found = re.findall(pattern, text, re.S)
+        if len(found) != 1:
+            raise LibertyParseError(f"{path}: {len(found)} {group} tables, expected 1")
+        slews, loads, body = found[0]
+        rows = [parse_numbers(row, path, group) for row in re.findall(r'"([^"]*)"', body)]
+        slews = parse_numbers(slews, path, f"{group} index_1")
+        loads = parse_numbers(loads, path, f"{group} index_2")
+        if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+            raise LibertyParseError(f"{path}: {group} values do not fill {len(slews)}x{len(loads)}")
+        tables[group] = (slews, loads, rows)
+    return tables
+
+
+# ----------------------------------------------------------------------
+#  Own ngspice set-up
+# ----------------------------------------------------------------------
+
+def write_spiceinit(folder, threads=True):
+    root = kit_root()
+    kit_init = (root / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    osdi = [line.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", "ihp-sg13g2")
+            for line in kit_init.splitlines() if line.startswith("osdi")]
+    assert osdi, "kit .spiceinit has no osdi lines"
+    lines = []
+    if threads:
+        lines.append("set num_threads=1")
+    lines.append(f"setcs sourcepath = ( $sourcepath {root / 'libs.tech' / 'ngspice' / 'models'} )")
+    (folder / ".spiceinit").write_text("\n".join(lines + osdi) + "\n")
+
+
+def second_deck(netlist, section, vdd, temp, slew_ns, load_pf):
+    ramp = slew_ns * 1e-9 / RAMP_SHARE
+    window = 5e-9
+    rise_at = 100e-12
+    fall_at = rise_at + ramp + window
+    stop = fall_at + ramp + window
+    mid, low, high = vdd * DELAY_SHARE, vdd * SLEW_LOW, vdd * SLEW_HIGH
+    return f"""* {CELL} second simulation, {slew_ns} ns into {load_pf} pF
+.lib cornerMOSlv.lib {section}
+.include {netlist}
+.temp {temp}
+
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Vinput a 0 PWL(0 0 {rise_at:.6e} 0 {rise_at + ramp:.6e} {vdd} {fall_at:.6e} {vdd} {fall_at + ramp:.6e} 0)
+Cload y 0 {load_pf}p
+Xcell a y vdd vss {CELL}
+
+.tran {ramp / 100:.6e} {stop:.6e} 0 {ramp / 20:.6e}
+
+* input rise gives the output fall, input fall the output rise
+.meas tran cell_fall trig v(a) val={mid} rise=1 targ v(y) val={mid} fall=1
+.meas tran fall_transition trig v(y) val={high} fall=1 targ v(y) val={low} fall=1
+.meas tran cell_rise trig v(a) val={mid} fall=1 targ v(y) val={mid} rise=1
+.meas tran rise_transition trig v(y) val={low} rise=1 targ v(y) val={high} rise=1
+.end
+"""
+
+
+def measure(folder, deck, tmp_path):
+    folder.mkdir(parents=True)
+    write_spiceinit(folder)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=clean_environment(tmp_path),
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    values = {}
+    for group in GROUPS:
+        match = re.search(rf"^\s*{group}\s*=\s*([-+0-9.eE]+)\s", log, re.M)
+        assert match, f"no {group} in ngspice output:\n{log}"
+        values[group] = float(match.group(1)) * 1e9
+    return values
+
+
+# ----------------------------------------------------------------------
+#  Second simulation of table points
+# ----------------------------------------------------------------------
+
+# corner, model section, vdd, temp, slew index, load index
+POINTS = [
+    ("typ_1p20V_25C",   "mos_tt", 1.20, 25,  0, 3),
+    ("slow_1p08V_125C", "mos_ss", 1.08, 125, 1, 4),
+]
+
+
+@pytest.mark.parametrize("corner, section, vdd, temp, slew_index, load_index", POINTS,
+                         ids=[point[0] for point in POINTS])
+def test_second_simulation(extracted, tmp_path, corner, section, vdd, temp, slew_index, load_index):
+    tables = read_tables(ROOT / "lib" / corner / f"{CELL}.lib")
+    slews, loads, _ = tables["cell_rise"]
+    slew, load = slews[slew_index], loads[load_index]
+    table = {group: rows[slew_index][load_index] for group, (_, _, rows) in tables.items()}
+
+    # A swapped edge would miss by more than the 2% allowed
+    for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        larger = max(table[rise], table[fall])
+        assert abs(table[rise] - table[fall]) > 0.04 * larger, f"{rise} and {fall} too close at {corner}"
+
+    deck = second_deck(extracted, section, vdd, temp, slew, load)
+    measured = measure(tmp_path / "sim", deck, tmp_path)
+    for group in GROUPS:
+        assert measured[group] == pytest.approx(table[group], rel=0.02), \
+            f"{group} at {corner}, {slew} ns, {load} pF: simulated {measured[group]:.6g} ns, Liberty {table[group]} ns"
+
+
+def test_liberty_reader_names_garbled_file(tmp_path):
+    path = tmp_path / "garbled.lib"
+    text = (ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib").read_text()
+    path.write_text(text.replace("0.178751", "0.17x751", 1))
+    with pytest.raises(LibertyParseError, match=re.escape(str(path))):
+        read_tables(path)
+
+
+# ----------------------------------------------------------------------
+#  Threads of running ngspice processes
+# ----------------------------------------------------------------------
+
+def process_parents():
+    parents = {}
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit():
+            continue
+        try:
+            stat = pathlib.Path("/proc", entry, "stat").read_text()
+        except OSError:
+            continue
+        fields = stat[stat.rindex(")") + 2:].split()
+        parents[int(entry)] = int(fields[1])
+    return parents
+
+
+def descendants(root):
+    parents = process_parents()
+    found = {root}
+    grown = True
+    while grown:
+        grown = False
+        for pid, parent in parents.items():
+            if parent in found and pid not in found:
+                found.add(pid)
+                grown = True
+    return found
+
+
+def process_status(pid):
+    try:
+        text = pathlib.Path("/proc", str(pid), "status").read_text()
+    except OSError:
+        return None
+    return dict(line.split(":\t", 1) for line in text.splitlines() if ":\t" in line)
+
+
+# Returns (pid, threads) for every live ngspice seen under process
+def probe_threads(process):
+    samples = []
+    polls = 0
+    while process.poll() is None and polls < POLL_LIMIT:
+        polls += 1
+        for pid in descendants(process.pid):
+            status = process_status(pid)
+            # an exited ngspice not yet reaped shows one thread
+            if status and status.get("Name") == "ngspice" and not status.get("State", "").startswith("Z"):
+                samples.append((pid, int(status["Threads"])))
+    return samples
+
+
+@pytest.fixture(scope="module")
+def probed_char(extracted, tmp_path_factory):
+    work = tmp_path_factory.mktemp("probe")
+    out = work / "out"
+    process = subprocess.Popen(["tclsh", str(CHAR), "-out", str(out), CELL, "slow_1p08V_125C"],
+                               cwd=work, env=clean_environment(work), stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        samples = probe_threads(process)
+        stdout, stderr = process.communicate(timeout=600)
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    assert process.returncode == 0, stdout + stderr
+    return {"samples": samples, "out": out}
+
+
+def test_char_ngspice_runs_one_thread(probed_char):
+    samples = probed_char["samples"]
+    assert len(samples) >= MIN_SAMPLES, f"probe saw ngspice only {len(samples)} times"
+    counts = sorted({threads for _, threads in samples})
+    assert counts == [1], f"ngspice thread counts seen: {counts}"
+
+
+# Control: the same probe must see ngspice's default OpenMP threads
+def test_probe_sees_threads_without_setting(probed_char, tmp_path):
+    source = probed_char["out"] / "char" / "slow_1p08V_125C" / CELL / "A-Y" / "deck.sp"
+    folder = tmp_path / "control"
+    folder.mkdir()
+    shutil.copy(source, folder / "deck.sp")
+    write_spiceinit(folder, threads=False)
+    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=clean_environment(tmp_path),
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    try:
+        samples = probe_threads(process)
+        process.wait(timeout=600)
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    assert process.returncode == 0
+    assert len(samples) >= MIN_SAMPLES, f"probe saw ngspice only {len(samples)} times"
+    assert max(threads for _, threads in samples) > 1, "ngspice ran one thread without num_threads=1"
+
+
+# ----------------------------------------------------------------------
+#  Corner table
+# ----------------------------------------------------------------------
+
+def test_corners_match_limits():
+    script = f"""source {{{CORNERS}}}
+foreach name [corners::names] {{
+    set corner [corners::get $name]
+    puts [join [list $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]]
+}}
+"""
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    tcl = []
+    for line in result.stdout.splitlines():
+        name, process, vdd, temp = line.split()
+        tcl.append((name, process, float(vdd), float(temp)))
+
+    limits = tomllib.loads(LIMITS.read_text())
+    toml = [(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]))
+            for corner in limits["corner"]]
+    assert tcl == toml
+
+
+# ----------------------------------------------------------------------
+#  Verilog annotation
+# ----------------------------------------------------------------------
+
+def annotate(tmp_path, liberty, verilog):
+    return subprocess.run(["tclsh", str(ANNOTATE), str(liberty), str(verilog)], cwd=tmp_path,
+                          env=clean_environment(tmp_path), capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=60)
+
+
+def test_annotate_reproduces_committed(tmp_path):
+    copy = tmp_path / VERILOG.name
+    shutil.copy(VERILOG, copy)
+    result = annotate(tmp_path, ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", copy)
+    assert result.returncode == 0, result.stderr
+    assert copy.read_bytes() == VERILOG.read_bytes()
+
+
+def test_annotate_missing_liberty(tmp_path):
+    copy = tmp_path / VERILOG.name
+    shutil.copy(VERILOG, copy)
+    absent = tmp_path / "absent.lib"
+    result = annotate(tmp_path, absent, copy)
+    assert result.returncode != 0
+    assert str(absent) in result.stderr
+    assert copy.read_bytes() == VERILOG.read_bytes()
+
+
+def test_annotate_missing_verilog(tmp_path):
+    absent = tmp_path / "absent.v"
+    result = annotate(tmp_path, ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", absent)
+    assert result.returncode != 0
+    assert str(absent) in result.stderr
+
+
+def test_annotate_garbled_table_value(tmp_path):
+    copy = tmp_path / VERILOG.name
+    shutil.copy(VERILOG, copy)
+    liberty = tmp_path / "garbled.lib"
+    text = (ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib").read_text()
+    assert text.count("0.0379132, 0.10889,") == 1
+    liberty.write_text(text.replace("0.0379132, 0.10889,", "0.0379132, 0.1o889,"))
+    result = annotate(tmp_path, liberty, copy)
+    assert result.returncode != 0
+    assert str(liberty) in result.stderr
+
+
+def test_annotate_without_specify_path(tmp_path):
+    verilog = tmp_path / "plain.v"
+    verilog.write_text("module plain (A, Y);\n    input A;\n    output Y;\n    not (Y, A);\nendmodule\n")
+    result = annotate(tmp_path, ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", verilog)
+    assert result.returncode != 0
+    assert str(verilog) in result.stderr
+
+
+# ----------------------------------------------------------------------
+#  Cell area from the LEF
+# ----------------------------------------------------------------------
+
+def run_char(tmp_path, *arguments):
+    return subprocess.run(["tclsh", str(CHAR), "-out", str(tmp_path / "out"), *arguments], cwd=tmp_path,
+                          env=clean_environment(tmp_path), capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=600)
+
+
+def test_char_missing_lef(extracted, tmp_path):
+    empty = tmp_path / "lef"
+    empty.mkdir()
+    result = run_char(tmp_path, "-lef", str(empty), CELL, "typ_1p20V_25C")
+    assert result.returncode != 0
+    assert str(empty / f"{CELL}.lef") in result.stderr
+    assert not (tmp_path / "out" / "lib").exists()
+
+
+def test_char_lef_without_size(extracted, tmp_path):
+    folder = tmp_path / "lef"
+    folder.mkdir()
+    text = (ROOT / "lef" / f"{CELL}.lef").read_text()
+    assert re.search(r"^\s*SIZE ", text, re.M)
+    (folder / f"{CELL}.lef").write_text(re.sub(r"^\s*SIZE .*\n", "", text, flags=re.M))
+    result = run_char(tmp_path, "-lef", str(folder), CELL, "typ_1p20V_25C")
+    assert result.returncode != 0
+    assert str(folder / f"{CELL}.lef") in result.stderr
