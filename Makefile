@@ -21,7 +21,7 @@ BUILT_LEF  := $(CELLS:%=build/lef/%.lef)
 BUILT_LIB  := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views built unit test signoff release-check release clean
+.PHONY: all views built unit test signoff budget release-check release clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -97,6 +97,11 @@ test: unit
 
 signoff:
 	signoff run $(CONFIG)
+
+# Run times on two cores, for doc/budget.rst
+budget: build/extracted/oc_clkinv_1.spice
+	signoff extract $(CONFIG) sg13g2_dlhq_1
+	taskset -c 0,1 $(TCLSH) char/budget.tcl
 
 # No release while any row is pending, of any configuration
 PENDING := signoff/pending

@@ -7,6 +7,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import time
 import tomllib
 
 import pytest
@@ -26,8 +27,10 @@ SLEW_LOW    = 0.2
 SLEW_HIGH   = 0.8
 RAMP_SHARE  = 0.6
 
-# Enough polls to outlast any characterisation run; each poll reads /proc once
-POLL_LIMIT  = 2_000_000
+# Enough polls to outlast any characterisation run; each poll reads /proc
+# once and then yields the core, so that the probe does not slow ngspice
+POLL_LIMIT  = 500_000
+POLL_PAUSE  = 0.002
 MIN_SAMPLES = 5
 
 GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -234,17 +237,19 @@ def process_status(pid):
     return dict(line.split(":\t", 1) for line in text.splitlines() if ":\t" in line)
 
 
-# Returns (pid, threads) for every live ngspice seen under process
-def probe_threads(process):
+# Returns (pid, threads) for every live ngspice seen under process, until
+# it ends or enough() holds for the samples so far
+def probe_threads(process, enough=lambda samples: False):
     samples = []
     polls = 0
-    while process.poll() is None and polls < POLL_LIMIT:
+    while process.poll() is None and polls < POLL_LIMIT and not enough(samples):
         polls += 1
         for pid in descendants(process.pid):
             status = process_status(pid)
             # an exited ngspice not yet reaped shows one thread
             if status and status.get("Name") == "ngspice" and not status.get("State", "").startswith("Z"):
                 samples.append((pid, int(status["Threads"])))
+        time.sleep(POLL_PAUSE)
     return samples
 
 
@@ -273,7 +278,8 @@ def test_char_ngspice_runs_one_thread(probed_char):
     assert counts == [1], f"ngspice thread counts seen: {counts}"
 
 
-# Control: the same probe must see ngspice's default OpenMP threads
+# Control: the same probe must see ngspice's default OpenMP threads. Such
+# a run thrashes on two cores, so it is stopped once the threads are seen.
 def test_probe_sees_threads_without_setting(probed_char, tmp_path):
     source = probed_char["out"] / "char" / "slow_1p08V_125C" / CELL / "A-Y" / "deck.sp"
     folder = tmp_path / "control"
@@ -283,13 +289,12 @@ def test_probe_sees_threads_without_setting(probed_char, tmp_path):
     process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=clean_environment(tmp_path),
                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     try:
-        samples = probe_threads(process)
-        process.wait(timeout=600)
+        samples = probe_threads(process, lambda samples: len(samples) >= MIN_SAMPLES
+                                and max(threads for _, threads in samples) > 1)
     finally:
         if process.poll() is None:
             process.kill()
-            process.wait()
-    assert process.returncode == 0
+        process.wait()
     assert len(samples) >= MIN_SAMPLES, f"probe saw ngspice only {len(samples)} times"
     assert max(threads for _, threads in samples) > 1, "ngspice ran one thread without num_threads=1"
 
