@@ -163,7 +163,8 @@ proc main {argv} {
     # leakage
     set states [dict get $cell leakage]
     set text [deck::leakage $cell $corner $netlist $ports $states]
-    set results [deck::run [file join $folder leakage] $text STATE [llength $states] 1]
+    set inputs [dict get $cell inputs]
+    set results [deck::run [file join $folder leakage] $text STATE [llength $states] [expr {[llength $inputs] + 1}]]
     incr runs [llength $states]
     set leakage {}
     foreach state $states values $results {
@@ -171,7 +172,14 @@ proc main {argv} {
         dict for {pin level} $state {
             lappend terms [expr {$level ? $pin : "!$pin"}]
         }
-        set power [expr {-[dict get $corner vdd] * [lindex $values 0] * 1e12}]
+
+        # gate leakage drawn from a high input is dissipated in the cell too
+        set vdd [dict get $corner vdd]
+        set power [expr {-$vdd * [lindex $values 0]}]
+        foreach input $inputs current [lrange $values 1 end] {
+            set power [expr {$power - [dict get $state $input] * $vdd * $current}]
+        }
+        set power [expr {$power * 1e12}]
         if {$power <= 0} {
             error "char: $name: leakage in state {$state} is $power pW"
         }

@@ -72,7 +72,37 @@ Its rise and fall delays must lie within 10% of each other at 4 fF and a
 50 ps input slew at typ_1p20V_25C. The specification bench
 ``spec/benches/clkinv_balance.sp`` measures them on the extracted netlist
 and ``signoff run signoff/central.toml`` judges the row
-``clkinv_balance``.
+``clkinv_balance`` (39.7 ps rising against 38.9 ps falling, 1.9% apart,
+in that run on 2026-12-22).
+
+The table below compares the cell with sg13g2_inv_1 at typ_1p20V_25C.
+The figures of oc_clkinv_1 come from ``lib/typ_1p20V_25C/oc_clkinv_1.lib``
+as ``make`` wrote it, and those of the kit cell from the kit's Liberty of
+the same corner. The two libraries were characterised by different
+programs, so the delays are a guide only. The datasheets will measure
+both cells with one bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - oc_clkinv_1
+     - sg13g2_inv_1
+   * - Area
+     - 5.44 um2
+     - 5.44 um2
+   * - Rise delay, 96.6 ps input slew, 23.4 fF
+     - 106 ps
+     - 127 ps
+   * - Fall delay, 96.6 ps input slew, 23.4 fF
+     - 103 ps
+     - 118 ps
+   * - Input capacitance
+     - 3.25 fF
+     - 2.87 fF
+   * - Leakage, mean of both states
+     - 61.4 pW
+     - 63.0 pW
 
 3 Sequential cells
 ==================

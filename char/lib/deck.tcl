@@ -162,7 +162,7 @@ proc deck::combinational {cell corner netlist ports arc slews loads} {
 }
 
 # ----------------------------------------------------------------------
-#  Static states: leakage from VDD
+#  Static states: leakage from VDD and the inputs
 # ----------------------------------------------------------------------
 
 proc deck::leakage {cell corner netlist ports states} {
@@ -192,7 +192,11 @@ proc deck::leakage {cell corner netlist ports states} {
         }
         lappend lines "reset"
         lappend lines "op"
-        lappend lines "echo STATE $index \$&i(vvdd)"
+        set currents [list "\$&i(vvdd)"]
+        foreach input $inputs {
+            lappend currents "\$&i(vin_$input)"
+        }
+        lappend lines "echo STATE $index [join $currents { }]"
         lappend lines "destroy all"
         incr index
     }
