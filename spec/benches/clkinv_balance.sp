@@ -1,4 +1,8 @@
 * oc_clkinv_1 rise and fall delay at 4 fF and 50 ps input slew
+* ----------------------------------------------------------------------
+*  clkinv_balance.sp       Edge balance of the clock inverter
+* ----------------------------------------------------------------------
+
 Xdut A Y VDD VSS oc_clkinv_1
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
