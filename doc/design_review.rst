@@ -5,12 +5,12 @@ Design review
 1 Findings
 ==========
 
-The plan was reviewed once before design work began, and a second time
-by reading the plan and the specification. The table below holds every
-finding of both reviews with its failing case, its severity as the
-reviewer gave it, the fix or the reason for none, and the test or run
-that covers it. A finding whose part is not built yet names the step that
-builds it and the row of ``signoff/pending`` that holds it open.
+The table below holds every finding of the plan's first design review
+(R1 to R13) and of a second reading of the plan and the specification (S1
+to S4), with its failing case, its severity as the finding gave it, the
+fix or the reason for none, and the test or run that covers it. A finding
+whose part is not built yet names the step that builds it and the row of
+``signoff/pending`` that holds it open.
 
 .. list-table::
    :header-rows: 1
