@@ -49,7 +49,7 @@ build/lib/slow_1p08V_125C/oc_clkinv_1.lib``).
 3 CI
 ====
 
-``.ci/run`` on a clean clone with an empty HOME took 39 s on 2 cores
+``.ci/run`` on a clean clone with an empty HOME took 42 s on 2 cores
 (``taskset -c 0,1``), including the Debian packages, the Python virtual
 environment, the unit tests, the build into ``build/`` and ``signoff run
 signoff/central.toml``. No block flow runs yet.
