@@ -14,22 +14,20 @@ foreach file {corners deck} {
     source [file join $here lib $file.tcl]
 }
 
-proc latch_deck {corner netlist repeats} {
-    set lines [list [deck::header "sg13g2_dlhq_1 write and hold" $corner $netlist]]
+# One deck of repeats transients, each stepped by alterparam and reset
+proc repeat_deck {title corner netlist circuit tstop measure repeats} {
+    set lines [list [deck::header $title $corner $netlist]]
     lappend lines ".param vdd=[dict get $corner vdd] edge=50p"
     lappend lines "Vvdd VDD 0 {vdd}"
     lappend lines "Vvss VSS 0 0"
-    lappend lines "Vd D 0 PWL(0 0 1n 0 {1n+edge} {vdd} 3n {vdd} {3n+edge} 0)"
-    lappend lines "Vg GATE 0 PWL(0 0 0.5n 0 {0.5n+edge} {vdd} 2n {vdd} {2n+edge} 0 4n 0 {4n+edge} {vdd} 5n {vdd} {5n+edge} 0)"
-    lappend lines "Cload Q 0 10f"
-    lappend lines "Xdut Q D GATE VDD VSS sg13g2_dlhq_1"
+    lappend lines {*}$circuit
     lappend lines ".control"
     for {set run 0} {$run < $repeats} {incr run} {
         lappend lines "alterparam edge=[expr {50 + $run}]p"
         lappend lines "reset"
-        lappend lines "tran 1p 6n 0 10p"
-        lappend lines "meas tran q_rise when v(q)=[expr {[dict get $corner vdd] / 2}] rise=1"
-        lappend lines "echo RUN $run \$&q_rise"
+        lappend lines "tran 1p $tstop 0 10p"
+        lappend lines "meas tran crossing when $measure"
+        lappend lines "echo RUN $run \$&crossing"
         lappend lines "destroy all"
     }
     lappend lines "quit"
@@ -38,27 +36,25 @@ proc latch_deck {corner netlist repeats} {
     return [join $lines \n]
 }
 
-proc clkinv_deck {corner netlist repeats} {
-    set lines [list [deck::header "oc_clkinv_1 one edge pair" $corner $netlist]]
-    lappend lines ".param vdd=[dict get $corner vdd] edge=50p"
-    lappend lines "Vvdd VDD 0 {vdd}"
-    lappend lines "Vvss VSS 0 0"
-    lappend lines "Vin A 0 PWL(0 0 0.1n 0 {0.1n+edge} {vdd} 2n {vdd} {2n+edge} 0)"
-    lappend lines "Cload Y 0 23.4f"
-    lappend lines "Xdut A Y VDD VSS oc_clkinv_1"
-    lappend lines ".control"
-    for {set run 0} {$run < $repeats} {incr run} {
-        lappend lines "alterparam edge=[expr {50 + $run}]p"
-        lappend lines "reset"
-        lappend lines "tran 1p 4n 0 10p"
-        lappend lines "meas tran y_fall when v(y)=[expr {[dict get $corner vdd] / 2}] fall=1"
-        lappend lines "echo RUN $run \$&y_fall"
-        lappend lines "destroy all"
+proc latch_deck {corner netlist repeats} {
+    set circuit {
+        "Vd D 0 PWL(0 0 1n 0 {1n+edge} {vdd} 3n {vdd} {3n+edge} 0)"
+        "Vg GATE 0 PWL(0 0 0.5n 0 {0.5n+edge} {vdd} 2n {vdd} {2n+edge} 0 4n 0 {4n+edge} {vdd} 5n {vdd} {5n+edge} 0)"
+        "Cload Q 0 10f"
+        "Xdut Q D GATE VDD VSS sg13g2_dlhq_1"
     }
-    lappend lines "quit"
-    lappend lines ".endc"
-    lappend lines ".end"
-    return [join $lines \n]
+    set half [expr {[dict get $corner vdd] / 2}]
+    return [repeat_deck "sg13g2_dlhq_1 write and hold" $corner $netlist $circuit 6n "v(q)=$half rise=1" $repeats]
+}
+
+proc clkinv_deck {corner netlist repeats} {
+    set circuit {
+        "Vin A 0 PWL(0 0 0.1n 0 {0.1n+edge} {vdd} 2n {vdd} {2n+edge} 0)"
+        "Cload Y 0 23.4f"
+        "Xdut A Y VDD VSS oc_clkinv_1"
+    }
+    set half [expr {[dict get $corner vdd] / 2}]
+    return [repeat_deck "oc_clkinv_1 one edge pair" $corner $netlist $circuit 4n "v(y)=$half fall=1" $repeats]
 }
 
 proc timed {dir text count} {

@@ -8,7 +8,7 @@ Budget
 The figures below were measured on 2026-12-22 on 2 cores of this
 project's build machine, with ``taskset -c 0,1``. The ngspice figures
 come from ``make budget``, which runs ``char/budget.tcl`` on the netlists
-that ``signoff extract`` wrote, at slow_1p08V_125C. It was run four times
+that ``signoff extract`` wrote, at slow_1p08V_125C. It was run five times
 and the table gives the range. A start is one ngspice process with a
 single transient. A further run is one more transient in the same
 process, stepped by ``alterparam`` and ``reset``.
@@ -23,7 +23,7 @@ process, stepped by ``alterparam`` and ``reset``.
    * - oc_clkinv_1
      - one edge pair, 4 ns
      - 0.13 to 0.22 s
-     - 0.017 to 0.037 s
+     - 0.011 to 0.037 s
    * - sg13g2_dlhq_1
      - write and hold, 6 ns
      - 0.36 to 0.63 s
