@@ -16,12 +16,20 @@ PYTEST   := $(VENV)/bin/python -m pytest
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) spec/template.tcl tech/rules.tcl
 CHAR_SRC   := char/char.tcl $(wildcard char/lib/*.tcl)
 
+ORTHOCHECK := bin/orthocheck
+DECKS      := abutment
+DECK_SRC   := decks/lib/deck.rb decks/template.json bin/orthocheck tech/rules.tcl
+KIT_GDS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+CASE_DIR   := build/cases/abutment
+CASE_CELLS := oc_abut_ndiff oc_abut_pdiff oc_abut_pdiff_near
+
 BUILT_MAG  := $(CELLS:%=build/mag/%.mag)
 BUILT_LEF  := $(CELLS:%=build/lef/%.lef)
 BUILT_LIB  := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views built unit test signoff budget release-check release clean
+.PHONY: all views reports built cases decks unit test signoff budget release-check release clean \
+        abut-fault-build abut-fault-check
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -29,7 +37,7 @@ EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 #  Main job: every view from source, into the committed folders
 # ----------------------------------------------------------------------
 
-all: views
+all: views reports
 
 views: $(CELLS:%=mag/%.mag) $(CELLS:%=lef/%.lef) \
        $(foreach corner,$(CORNERS),$(CELLS:%=lib/$(corner)/%.lib)) \
@@ -48,6 +56,15 @@ lib/%.lib: build/lib/%.lib
 verilog/%.v: lib/typ_1p20V_25C/%.lib verilog/annotate.tcl
 	$(TCLSH) verilog/annotate.tcl $< $@
 
+reports: $(DECKS:%=reports/%.txt)
+
+reports/%.txt: build/reports/%.txt
+	@mkdir -p $(dir $@)
+	cp $< $@
+
+decks/template.json: spec/template.tcl spec/export_template.tcl
+	$(TCLSH) spec/export_template.tcl $@
+
 # ----------------------------------------------------------------------
 #  Built views
 # ----------------------------------------------------------------------
@@ -58,7 +75,7 @@ build/mag/%.mag: layout/%.tcl $(LAYOUT_LIB)
 	OC_CELL=$* OC_MAG_DIR=build/mag $(MAGIC) layout/build.tcl > build/mag.$*.log 2>&1 \
 	    || { cat build/mag.$*.log; exit 1; }
 
-build/lef/%.lef: build/mag/%.mag layout/views.tcl
+build/lef/%.lef build/gds/%.gds: build/mag/%.mag layout/views.tcl
 	OC_CELL=$* OC_MAG_DIR=build/mag OC_OUT_DIR=build $(MAGIC) layout/views.tcl > build/views.$*.log 2>&1 \
 	    || { cat build/views.$*.log; exit 1; }
 
@@ -77,6 +94,56 @@ build:
 	mkdir -p build/mag build/lef
 
 # ----------------------------------------------------------------------
+#  Decks: the project's cells must be clean, the kit's are reported
+# ----------------------------------------------------------------------
+
+# Exit 1 means findings, which the kit's cells have; exit 2 means that
+# the deck could not judge.
+build/reports/%.txt: decks/%.drc $(DECK_SRC) $(KIT_GDS)
+	@mkdir -p $(dir $@)
+	$(ORTHOCHECK) -out build/decks/kit $* $(KIT_GDS) > $@.body; \
+	    status=$$?; if [ $$status -gt 1 ]; then rm -f $@.body; exit 1; fi
+	{ echo "# reports/$*.txt: written by bin/orthocheck $* on the kit's cells (make reports)"; \
+	  cat $@.body; } > $@
+	rm -f $@.body
+
+decks: $(CELLS:%=build/gds/%.gds) $(DECKS:%=build/reports/%.txt)
+	for deck in $(DECKS); do \
+	    $(ORTHOCHECK) $$deck $(CELLS:%=build/gds/%.gds) || exit 1; \
+	    diff -u reports/$$deck.txt build/reports/$$deck.txt || exit 1; \
+	done
+
+# ----------------------------------------------------------------------
+#  Deck cases
+# ----------------------------------------------------------------------
+
+cases: $(CASE_DIR)/cases.gds $(CASE_CELLS:%=$(CASE_DIR)/gds/%.gds)
+
+$(CASE_DIR)/cases.gds: tests/cases/abutment/write_cases.py decks/template.json
+	$(PYTHON) tests/cases/abutment/write_cases.py -o $@
+
+# Case cells drawn with the product's layout procedures
+$(CASE_DIR)/mag/%.mag: tests/cases/abutment/%.tcl $(LAYOUT_LIB)
+	@mkdir -p $(dir $@)
+	OC_CELL=$* OC_LAYOUT_DIR=tests/cases/abutment OC_MAG_DIR=$(CASE_DIR)/mag $(MAGIC) layout/build.tcl \
+	    > $(CASE_DIR)/mag.$*.log 2>&1 || { cat $(CASE_DIR)/mag.$*.log; exit 1; }
+
+$(CASE_DIR)/gds/%.gds: $(CASE_DIR)/mag/%.mag layout/views.tcl
+	OC_CELL=$* OC_MAG_DIR=$(CASE_DIR)/mag OC_OUT_DIR=$(CASE_DIR) $(MAGIC) layout/views.tcl \
+	    > $(CASE_DIR)/views.$*.log 2>&1 || { cat $(CASE_DIR)/views.$*.log; exit 1; }
+
+# Fault abut_diff_1dbu. The build keeps the clean GDS, rebuilds from the
+# patched script and fails when Magic drew the same GDS again, so that a
+# move snapped away by Magic's grid never counts as caught.
+abut-fault-build:
+	cp $(CASE_DIR)/gds/oc_abut_ndiff.gds $(CASE_DIR)/oc_abut_ndiff.clean.gds
+	$(MAKE) --no-print-directory $(CASE_DIR)/gds/oc_abut_ndiff.gds
+	$(PYTHON) tests/faults/moved.py $(CASE_DIR)/oc_abut_ndiff.clean.gds $(CASE_DIR)/gds/oc_abut_ndiff.gds
+
+abut-fault-check: $(CASE_DIR)/gds/oc_abut_ndiff.gds
+	$(ORTHOCHECK) -out $(CASE_DIR)/decks abutment $<
+
+# ----------------------------------------------------------------------
 #  Tests and sign-off
 # ----------------------------------------------------------------------
 
@@ -87,15 +154,16 @@ $(VENV)/bin/python: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-unit: $(VENV)/bin/python
+unit: $(VENV)/bin/python cases
 	$(TCLSH) tests/all.tcl
 	PYTHONDONTWRITEBYTECODE=1 $(PYTEST) -q tests
 
 test: unit
 	$(MAKE) -j2 built
+	$(MAKE) decks
 	$(MAKE) signoff
 
-signoff:
+signoff: cases
 	signoff run $(CONFIG)
 
 # Run times on two cores, for doc/budget.rst
@@ -115,4 +183,5 @@ release: release-check
 	signoff run $(CONFIG) --release
 
 clean:
-	rm -rf build/mag build/lef build/gds build/lib build/char build/extracted build/signoff
+	rm -rf build/mag build/lef build/gds build/lib build/char build/extracted build/signoff \
+	    build/decks build/reports build/cases

@@ -53,3 +53,62 @@ build/lib/slow_1p08V_125C/oc_clkinv_1.lib``).
 (``taskset -c 0,1``), including the Debian packages, the Python virtual
 environment, the unit tests, the build into ``build/`` and ``signoff run
 signoff/central.toml``. No block flow runs yet.
+
+4 Decks
+=======
+
+The figures below were measured on 2026-12-22 on 2 cores of this
+project's build machine, with ``taskset -c 0,1``, and each run was timed
+with ``/usr/bin/time -f %e``. The abutment deck was run three times on each
+input and the table gives the range. The kit's runner ``run_drc.py`` wants
+one top cell, so it was run once on a wrapper written by
+``tests/cases/abutment/kit_wrapper.py``, which places the 84 kit cells
+that carry their own prBoundary on a grid with at least 20 um between
+neighbours. The second method of the abutment deck
+(``tests/cases/abutment/kit_pairs.py``, ``doc/decks.rst`` section 1.7)
+was run once. The commands were run from the top of the project::
+
+   bin/orthocheck abutment $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+   bin/orthocheck abutment build/gds/oc_clkinv_1.gds
+   $PYTHON_EXE tests/cases/abutment/kit_wrapper.py -o build/cases/abutment/kit_wrapper.gds
+   $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+       --path=build/cases/abutment/kit_wrapper.gds --topcell=kit_wrapper \
+       --run_dir=build/kitdrc --mp=2 --no_density
+   $PYTHON_EXE tests/cases/abutment/kit_pairs.py
+
+The wall times and results of those runs are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Input
+     - Cells
+     - Wall time
+     - Result
+   * - abutment deck
+     - sg13g2_stdcell.gds of the kit
+     - 84
+     - 2.29 to 2.62 s
+     - 58 findings, exit 1
+   * - abutment deck
+     - build/gds/oc_clkinv_1.gds
+     - 1
+     - 1.90 to 2.29 s
+     - no finding, exit 0
+   * - run_drc.py without density
+     - kit_wrapper.gds
+     - 84
+     - 87.7 s
+     - one pSD.k violation in sg13g2_fill_1, exit 1
+   * - kit_pairs.py, run_drc.py in flat mode without density
+     - the abutment cases, alone and in 152 pairs
+     - 124
+     - 57.0 s
+     - 145 pairs as claimed, 7 listed misses, exit 1
+
+Most of the deck's time is KLayout start-up, because a single cell takes
+nearly as long as 84. The abutment deck over the kit's cells therefore
+uses about 2.6 s of the plan's 4 minutes for the decks on 95 cells. The
+second method runs in every ``make test`` and adds about a minute, which
+the plan's budget does not list.

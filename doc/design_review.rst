@@ -53,8 +53,11 @@ whose part is not built yet names the step that builds it and the row of
      - high
      - The fault moves one Magic unit (5 nm) and its build fails when the
        GDS is unchanged; off-grid coordinates are rejected.
-     - Grid rejection: ``tests/grid.test``. The fault is not built yet
-       (abutment deck step, ``plan:fault:abut_diff_1dbu``).
+     - Grid rejection: ``tests/grid.test``. The fault ``abut_diff_1dbu``
+       in ``signoff/central.toml`` (``signoff run``, faults check). Its
+       build refuses an unchanged GDS (``tests/faults/moved.py``, tested
+       in ``tests/test_abutment.py``). The 1 nm cases are KLayout-written
+       (``tests/cases/abutment/write_cases.py``).
    * - R4
      - Energy and leakage depend on the latch's power-up state.
      - The DC point of sg13g2_dlhq_1 stores different values at the two
@@ -114,7 +117,10 @@ whose part is not built yet names the step that builds it and the row of
      - 2.4 s a start over 95 cells.
      - medium
      - One KLayout process per deck.
-     - Not built yet: deck steps.
+     - ``bin/orthocheck`` starts KLayout once for all files; the abutment
+       deck takes 2.3 s to 2.6 s over the kit's 84 cells on 2 cores
+       (``doc/budget.rst``, section 4). The other decks are not built
+       yet.
    * - R12
      - Branch and bound and the z3 reference have no budget, and the
        area objective is nonlinear.
@@ -179,6 +185,109 @@ whose part is not built yet names the step that builds it and the row of
        internal milestone.
      - ``make release`` refuses while ``signoff/pending`` holds a row
        (``tests/test_release.py``); README section 3.
+
+2 Review of the decks
+=====================
+
+The table below holds the findings of the review of the decks (D1 to
+D5) and the changes made after reading the kit's cells (K1 to K3), in the
+same form as the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The LVS extras cannot see D swapped with GATE.
+     - With the labels swapped on sg13g2_dlhq_1 the cross-reference
+       still pairs every net and ``run_lvs.py`` exits 0.
+     - high
+     - Pin nets are taken from their labels, and ``LVSX.pin`` requires
+       each to be the partner of the CDL pin of that name.
+     - Not built yet: ``plan:deck:lvs_extras``,
+       ``plan:fault:latch_d_gate_swap``.
+   * - D2
+     - Half spacing misses the wide Metal1 rule.
+     - A 0.32 um strap and a 0.16 um pin, each 0.09 um from its edge,
+       end up 0.18 um apart where ``M1.e`` needs 0.22 um.
+     - high
+     - ``ABUT.M1.e`` and ``ABUT.M2.e`` keep a wide line ``M1_e`` (or
+       ``Mn_e``) less half of the plain spacing from the edge, and every
+       other conditional spacing rule has a keep-out or a sum
+       (``doc/decks.rst``, section 1.3).
+     - ``tests/test_abutment.py``: the wide-line cases at and 1 nm past
+       the distance, width and run limits. The kit's ``run_drc.py`` on
+       the cases placed side by side (``tests/cases/abutment/kit_pairs.py``).
+       The kit's sg13g2_and2_1 is reported in ``reports/abutment.txt``.
+   * - D3
+     - The 5 nm fault cannot sit on p-diffusion at the half spacing.
+     - Magic grows pSD 0.18 um around p-diffusion, so p-diffusion at
+       0.105 um puts pSD 0.075 um past the edge.
+     - medium
+     - P-diffusion keeps 0.110 um from a side edge, shown as an
+       ``ABUT.pSD`` finding, and the fault moves n-diffusion.
+     - ``tests/test_abutment.py``: the Magic case cells
+       ``oc_abut_pdiff`` (0.110 um, clean) and ``oc_abut_pdiff_near``
+       (0.105 um, pSD 0.075 um past the edge); the fault's case cell
+       ``oc_abut_ndiff``.
+   * - D4
+     - One exit status for findings and failures.
+     - The kit's cells always have findings, and KLayout also exits 1 on
+       an error.
+     - medium
+     - Exit 0 clean, 1 findings, 2 cannot judge; the head lists every
+       cell judged, and a run that misses one fails.
+     - ``tests/test_abutment.py``: missing, empty, garbled and truncated
+       GDS, a file without a boundary, an unknown layer, rule and
+       template files without one key, ``PDK_ROOT`` unset or naming
+       ``nokit``, and results that are cut short, garbled, missing or
+       miss a file each exit 2 with no report; the committed kit report
+       lists every kit cell with a boundary.
+   * - D5
+     - The release rule merges the two releases.
+     - At step 9 the central configuration passes while growth rows
+       stand.
+     - medium
+     - Not taken: no release is cut while ``signoff/pending`` holds any
+       row (S4).
+     - ``tests/test_release.py``.
+   * - K1
+     - Every rail contact straddles the top or bottom edge.
+     - A deck that exempts no contact flags every cell; one that exempts
+       all passes an off-grid contact.
+     - none given
+     - Rail contacts on the template's grid are shared at the top and
+       bottom edges; others keep half of ``Cnt_b``; a split tap is a
+       finding.
+     - ``tests/test_abutment.py``: the template frame passes; a rail
+       contact 5 nm off the grid, a contact across the side edge, a tap
+       short of the edge and a split tap fail. ``spec/derive_template.py``
+       derives the grid (``tests/test_template.py``).
+   * - K2
+     - A net that touches only diffusion matches every node inside a
+       series stack.
+     - Every series stack of the kit's cells.
+     - none given
+     - A non-port net with a single source or drain terminal and no
+       gate.
+     - Not built yet: ``plan:deck:lvs_extras``.
+   * - K3
+     - Without a condition on the clock gates, a keeper and a transfer
+       device make a false clocked stage.
+     - sg13g2_dlhq_1, and no loop at all in the kit's reset latches.
+     - none given
+     - A clocked stage needs its clock gates to be an inverter's input
+       and output; own cells are judged by the role table.
+     - Not built yet: ``plan:deck:lvs_extras``.
+
+3 Cases of the second reading
+=============================
 
 The second review's cases S1 to S3 concern parts that do not exist yet,
 so nothing was simulated for them. S1 holds for the plan's circuit

@@ -8,7 +8,12 @@ if {![info exists env(OC_CELL)] || $env(OC_CELL) eq ""} {
     puts stderr "build.tcl: OC_CELL is not set"
     exit 2
 }
-set script [file join [file dirname [file normalize [info script]]] $env(OC_CELL).tcl]
+# Case cells of the tests live outside layout/
+set folder [file dirname [file normalize [info script]]]
+if {[info exists env(OC_LAYOUT_DIR)] && $env(OC_LAYOUT_DIR) ne ""} {
+    set folder [file normalize $env(OC_LAYOUT_DIR)]
+}
+set script [file join $folder $env(OC_CELL).tcl]
 if {![file readable $script]} {
     puts stderr "build.tcl: $script: no such layout script"
     exit 1

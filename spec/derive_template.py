@@ -16,6 +16,7 @@ BOUNDARY = (189, 4)
 NWELL = (31, 0)
 PSD = (14, 0)
 ACTIV = (1, 0)
+CONT = (6, 0)
 
 
 class TemplateError(Exception):
@@ -98,16 +99,16 @@ def edge_pieces(region, boundary, side):
     return tuple(sorted(pieces))
 
 
-def read_gds(path):
+def read_gds(path, site_width):
     layout = db.Layout()
     layout.read(path)
     if layout.dbu * 1000 != 1:
         raise TemplateError(f"{path}: database unit {layout.dbu} um, expected 0.001")
-    index = {key: layout.find_layer(*key) for key in (BOUNDARY, NWELL, PSD, ACTIV)}
+    index = {key: layout.find_layer(*key) for key in (BOUNDARY, NWELL, PSD, ACTIV, CONT)}
     if index[BOUNDARY] is None:
         raise TemplateError(f"{path}: no prBoundary (189/4)")
 
-    counters = {"nwell": collections.Counter(), "psd": collections.Counter(), "tap": collections.Counter()}
+    counters = {name: collections.Counter() for name in ("nwell", "psd", "tap", "rail_contact")}
     cells = 0
     for cell in layout.each_cell():
         if not cell.name.startswith("sg13g2_"):
@@ -132,6 +133,19 @@ def read_gds(path):
             bands = tuple(sorted((piece.bbox().bottom, piece.bbox().top) for piece in activ.each()
                                  if piece.bbox().left <= box.left and piece.bbox().right >= box.right))
             counters["tap"][bands] += 1
+
+        # Rail contacts straddle the top or bottom edge; each shape is
+        # counted as drawn, duplicates included
+        if index[CONT] is not None:
+            shapes = cell.begin_shapes_rec(index[CONT])
+            while not shapes.at_end():
+                contact = shapes.shape().bbox().transformed(shapes.trans())
+                for edge in (box.bottom, box.top):
+                    if contact.bottom < edge < contact.top:
+                        key = (contact.width(), contact.height(), contact.center().y - edge,
+                               (contact.left - box.left) % site_width)
+                        counters["rail_contact"][key] += 1
+                shapes.next()
     if cells == 0:
         raise TemplateError(f"{path}: no sg13g2_ cell with a prBoundary")
     return counters, cells
@@ -161,12 +175,16 @@ def write_template(handle, kit, lef_data, gds_data):
     nwell, nwell_count, _ = most_common(counters["nwell"], "NWell edge")
     psd, psd_count, _ = most_common(counters["psd"], "pSD edge")
     tap, tap_count, _ = most_common(counters["tap"], "tap bands")
+    contact, contact_count, contact_total = most_common(counters["rail_contact"], "rail contacts")
     if len(nwell) != 1:
         raise TemplateError(f"NWell edge has {len(nwell)} pieces, expected 1")
     if len(psd) != 2 or psd[0][2] != psd[1][2]:
         raise TemplateError(f"pSD edge {psd} is not two bands of one overhang")
     if len(tap) != 2:
         raise TemplateError(f"tap bands {tap}, expected 2")
+    contact_width, contact_height, contact_centre, contact_offset = contact
+    if contact_width != contact_height or contact_centre != 0:
+        raise TemplateError(f"rail contact {contact} is not a square centred on the rail line")
 
     lines = [
         "# ----------------------------------------------------------------------",
@@ -188,6 +206,9 @@ def write_template(handle, kit, lef_data, gds_data):
         f"    variable psd_overhang       {psd[0][2]}",
         f"    variable ptap_band          {{{tap[0][0]} {tap[0][1]}}}  ;# {tap_count} of {cells} cells",
         f"    variable ntap_band          {{{tap[1][0]} {tap[1][1]}}}",
+        f"    variable rail_contact_size  {contact_width}",
+        f"    variable rail_contact_pitch {site_width}",
+        f"    variable rail_contact_left  {contact_offset:<6}  ;# {contact_count} of {contact_total} rail contact shapes",
         "}",
         "",
     ]
@@ -207,7 +228,7 @@ def main(argv=None):
             raise TemplateError("PDK_ROOT is not set")
         lef, gds = kit_files(args.pdk_root, args.kit)
         lef_data = read_lef(lef)
-        gds_data = read_gds(gds)
+        gds_data = read_gds(gds, lef_data[0][0])
         if args.output == "-":
             summary = write_template(sys.stdout, args.kit, lef_data, gds_data)
         else:

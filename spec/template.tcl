@@ -17,4 +17,7 @@ namespace eval template {
     variable psd_overhang       70
     variable ptap_band          {-150 150}  ;# 60 of 84 cells
     variable ntap_band          {3630 3930}
+    variable rail_contact_size  160
+    variable rail_contact_pitch 480
+    variable rail_contact_left  160     ;# 2493 of 2493 rail contact shapes
 }

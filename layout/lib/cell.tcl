@@ -95,7 +95,7 @@ proc oc::frame {} {
     lassign $template::nwell_band y1 y2
     oc::paint nwell [expr {-$overhang}] $y1 [expr {$width + $overhang}] $y2
 
-    # taps under both rails, one contact at each site centre
+    # taps under both rails, contacts on the kit's rail-contact grid
     oc::tap psubdiff psubdiffcont $template::ptap_band
     oc::tap nsubdiff nsubdiffcont $template::ntap_band
 }
@@ -104,11 +104,11 @@ proc oc::tap {diffusion contact band} {
     variable width
     lassign $band y1 y2
     oc::paint $diffusion 0 $y1 $width $y2
-    set size [rules::nm Cnt_a]
+    set size $template::rail_contact_size
     set middle [expr {($y1 + $y2) / 2}]
     set half [expr {$size / 2}]
-    for {set x [expr {$template::site_width / 2}]} {$x < $width} {incr x $template::site_width} {
-        oc::paint $contact [expr {$x - $half}] [expr {$middle - $half}] [expr {$x + $half}] [expr {$middle + $half}]
+    for {set x $template::rail_contact_left} {$x + $size <= $width} {incr x $template::rail_contact_pitch} {
+        oc::paint $contact $x [expr {$middle - $half}] [expr {$x + $size}] [expr {$middle + $half}]
     }
 }
 

@@ -32,11 +32,25 @@ Two commands set up and run everything, from the project's root:
     make test     # unit tests, the build into build/, and signoff run
 
 `make` writes the committed views (`mag/`, `lef/`, `lib/<corner>/`,
-`verilog/`). `make test` builds the same views into `build/` and runs
-`signoff run signoff/central.toml`, whose rebuilt check compares them with
-the committed ones. It fails when a test or the sign-off fails.
+`verilog/`) and the deck reports on the kit's cells (`reports/`). `make
+test` builds the same views into `build/`, runs the decks on the
+project's cells, where any finding fails, compares the kit reports with a
+fresh run, and runs `signoff run signoff/central.toml`, whose rebuilt
+check compares the views with the committed ones. It fails when a test,
+a deck or the sign-off fails.
 
-## 3 Tools
+## 3 Decks
+
+The decks run in KLayout over every cell of the GDS files given:
+
+    bin/orthocheck abutment build/gds/oc_clkinv_1.gds
+
+The report lists every cell judged and every finding. The exit status
+is 0 with no finding, 1 with findings and 2 when the deck cannot judge.
+The abutment deck is built; `doc/decks.rst` gives its rules. The
+pin-access deck and the LVS extras are rows of `signoff/pending`.
+
+## 4 Tools
 
 The project needs the following tools on PATH, with `PDK_ROOT` holding
 `ihp-sg13g2` and `PYTHON_EXE` naming a Python that has the `klayout`
@@ -47,7 +61,7 @@ module.
 | signoff | sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, rebuilt views, routed block |
 | Magic 8.3 | layout build, LEF and GDS |
 | ngspice 45 | characterisation |
-| KLayout 0.30 (Python module) | template derivation and layout tests |
+| KLayout 0.30 (`klayout` and the Python module) | decks, template derivation, deck cases and layout tests |
 | tclsh 8.6 with tcllib | build scripts, characteriser, Tcl tests |
 | GNU make | the two commands above |
 
@@ -60,7 +74,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `signoff/pending` with its reason. No release is cut while
 `signoff/pending` holds a row.
 
-## 4 Layout
+## 5 Layout
 
 | Folder | Contents |
 |--------|----------|
@@ -69,8 +83,11 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | `layout/`, `layout/lib/` | cell build scripts and shared procedures |
 | `mag/`, `cdl/`, `lef/`, `lib/`, `verilog/` | views |
 | `char/` | characterisation |
+| `decks/`, `decks/lib/` | KLayout decks, their shared Ruby and the template they read |
+| `bin/` | `orthocheck`, the deck driver |
+| `reports/` | deck reports on the kit's cells |
 | `signoff/` | configurations, locked limits, pending list |
-| `tests/` | unit tests, `cases/`, `fixtures/`, `misses.txt` |
+| `tests/` | unit tests, `cases/`, `fixtures/`, `faults/`, `misses.txt` |
 | `doc/` | design review table, budget, cell and deck descriptions |
 
 The locked limits under `signoff/` are copied from the shared lock with
