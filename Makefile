@@ -154,7 +154,7 @@ $(VENV)/bin/python: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-unit: $(VENV)/bin/python cases
+unit: $(VENV)/bin/python
 	$(TCLSH) tests/all.tcl
 	PYTHONDONTWRITEBYTECODE=1 $(PYTEST) -q tests
 
@@ -163,7 +163,8 @@ test: unit
 	$(MAKE) decks
 	$(MAKE) signoff
 
-signoff: cases
+# The fault abut_diff_1dbu starts from the clean case cell's GDS
+signoff: $(CASE_DIR)/gds/oc_abut_ndiff.gds
 	signoff run $(CONFIG)
 
 # Run times on two cores, for doc/budget.rst
