@@ -69,7 +69,9 @@ module Geometry
   # A full-width band of the template, taken out of a layer only where the
   # layer covers all of it
   def shared(region, rects)
-    rects.select { |rect| (RBA::Region.new(rect) - region).is_empty? }
+    result = RBA::Region.new
+    rects.each { |rect| result.insert(rect) if (RBA::Region.new(rect) - region).is_empty? }
+    result
   end
 
   def row_box(box, range)
@@ -244,10 +246,8 @@ class Abutment
     nwell = cell.region(NWELL)
     psd = cell.region(PSD)
 
-    rail_region = RBA::Region.new
-    shared(metal1, @rails.map { |range| row_box(box, range) }).each { |rect| rail_region.insert(rect) }
-    tap_region = RBA::Region.new
-    shared(activ, @taps.map { |range| row_box(box, range) }).each { |rect| tap_region.insert(rect) }
+    rail_region = shared(metal1, @rails.map { |range| row_box(box, range) })
+    tap_region = shared(activ, @taps.map { |range| row_box(box, range) })
 
     # Activ
     keep_out('ABUT.Act', cell, (activ - tap_region).merged, @keep[:act], 'Activ')

@@ -156,6 +156,13 @@ class Writer:
         self.height = template.nm("site_height")
         self.width = SITES * self.site
         self.cases = []
+        self.keeps = {
+            "Act": rules.half("Act_b"), "Gat": rules.half("Gat_b"), "Cnt": rules.half("Cnt_b"),
+            "M1": rules.half("M1_b"), "V1": rules.half("V1_b"), "M2": rules.half("Mn_b"),
+            "Cnt.b1": rules.nm("Cnt_b1") // 2 + 1, "V1.b1": rules.nm("V1_b1") // 2 + 1,
+            "NW": rules.half("NW_b"), "pSD": rules.half("pSD_b"),
+        }
+        self.rows = {"Cnt.b1": rules.count("Cnt_b1_nr") + 1, "V1.b1": rules.count("V1_b1_nr") + 1}
 
     # Shape at a distance from an edge, depth deep and spanning along it
     def place(self, edge, distance, depth, span, width=None):
@@ -393,7 +400,8 @@ class Writer:
     #  Shared rails, taps and contacts
     # ------------------------------------------------------------------
 
-    def exemptions(self, keeps):
+    def exemptions(self):
+        keeps = self.keeps
         width = self.width
         size = self.template.nm("rail_contact_size")
         first = self.template.nm("rail_contact_left")
@@ -522,14 +530,7 @@ class Writer:
 
 def build(rules, template):
     writer = Writer(rules, template)
-    keeps = {
-        "Act": rules.half("Act_b"), "Gat": rules.half("Gat_b"), "Cnt": rules.half("Cnt_b"),
-        "M1": rules.half("M1_b"), "V1": rules.half("V1_b"), "M2": rules.half("Mn_b"),
-        "Cnt.b1": rules.nm("Cnt_b1") // 2 + 1, "V1.b1": rules.nm("V1_b1") // 2 + 1,
-        "NW": rules.half("NW_b"), "pSD": rules.half("pSD_b"),
-    }
-    writer.keeps = keeps
-    writer.rows = {"Cnt.b1": rules.count("Cnt_b1_nr") + 1, "V1.b1": rules.count("V1_b1_nr") + 1}
+    keeps = writer.keeps
 
     writer.keep_out("Act", "Act.b", "Activ", keeps["Act"], 300, 400)
     writer.keep_out("Gat", "Gat.b", "GatPoly", keeps["Gat"], 200, 600)
@@ -557,7 +558,7 @@ def build(rules, template):
     writer.islands(rules.half("NW_b1"))
     writer.nfet_gates(rules.nm("pSD_j") - keeps["pSD"], "abut_pSD")
 
-    writer.exemptions(keeps)
+    writer.exemptions()
     writer.orders()
     return writer
 
