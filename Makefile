@@ -17,11 +17,14 @@ LAYOUT_LIB := $(wildcard layout/lib/*.tcl) spec/template.tcl tech/rules.tcl
 CHAR_SRC   := char/char.tcl $(wildcard char/lib/*.tcl)
 
 ORTHOCHECK := bin/orthocheck
-DECKS      := abutment
-DECK_SRC   := decks/lib/deck.rb decks/template.json bin/orthocheck tech/rules.tcl
+DECKS      := abutment pin_access
+DECK_SRC   := $(wildcard decks/lib/*.rb) decks/template.json bin/orthocheck tech/rules.tcl
 KIT_GDS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+KIT_LEF    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+TRACKS     := $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 CASE_DIR   := build/cases/abutment
 CASE_CELLS := oc_abut_ndiff oc_abut_pdiff oc_abut_pdiff_near
+PIN_CASES  := build/cases/pin_access
 
 BUILT_MAG  := $(CELLS:%=build/mag/%.mag)
 BUILT_LEF  := $(CELLS:%=build/lef/%.lef)
@@ -99,7 +102,7 @@ build:
 
 # Exit 1 means findings, which the kit's cells have; exit 2 means that
 # the deck could not judge.
-build/reports/%.txt: decks/%.drc $(DECK_SRC) $(KIT_GDS)
+build/reports/%.txt: decks/%.drc $(DECK_SRC) $(KIT_GDS) $(KIT_LEF) $(TRACKS)
 	@mkdir -p $(dir $@)
 	$(ORTHOCHECK) -out build/decks/kit $* $(KIT_GDS) > $@.body; \
 	    status=$$?; if [ $$status -gt 1 ]; then rm -f $@.body; exit 1; fi
@@ -117,10 +120,13 @@ decks: $(CELLS:%=build/gds/%.gds) $(DECKS:%=build/reports/%.txt)
 #  Deck cases
 # ----------------------------------------------------------------------
 
-cases: $(CASE_DIR)/cases.gds $(CASE_CELLS:%=$(CASE_DIR)/gds/%.gds)
+cases: $(CASE_DIR)/cases.gds $(CASE_CELLS:%=$(CASE_DIR)/gds/%.gds) $(PIN_CASES)/cases.gds
 
 $(CASE_DIR)/cases.gds: tests/cases/abutment/write_cases.py decks/template.json
 	$(PYTHON) tests/cases/abutment/write_cases.py -o $@
+
+$(PIN_CASES)/cases.gds: tests/cases/pin_access/write_pin_cases.py tests/cases/abutment/write_cases.py decks/template.json
+	$(PYTHON) tests/cases/pin_access/write_pin_cases.py -o $@
 
 # Case cells drawn with the product's layout procedures
 $(CASE_DIR)/mag/%.mag: tests/cases/abutment/%.tcl $(LAYOUT_LIB)

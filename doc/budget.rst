@@ -60,22 +60,27 @@ decks and ``signoff run signoff/central.toml``. No block flow runs yet.
 
 The figures below were measured on 2026-12-22 on 2 cores of this
 project's build machine, with ``taskset -c 0,1``, and each run was timed
-with ``/usr/bin/time -f %e``. The abutment deck was run three times on each
-input and the table gives the range. The kit's runner ``run_drc.py`` wants
+with ``/usr/bin/time -f %e``. The abutment and pin-access decks were run
+three times on each input and the table gives the range. The kit's runner ``run_drc.py`` wants
 one top cell, so it was run once on a wrapper written by
 ``tests/cases/abutment/kit_wrapper.py``, which places the 84 kit cells
 that carry their own prBoundary on a grid with at least 20 um between
-neighbours. The second method of the abutment deck
-(``tests/cases/abutment/kit_pairs.py``, ``doc/decks.rst`` section 1.7)
-was run once. The commands were run from the top of the project::
+neighbours. The second methods of the two decks
+(``tests/cases/abutment/kit_pairs.py`` and
+``tests/cases/pin_access/kit_vias.py``, ``doc/decks.rst`` sections 1.7
+and 2.7) were run once each. The commands were run from the top of the project::
 
    bin/orthocheck abutment $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
    bin/orthocheck abutment build/gds/oc_clkinv_1.gds
+   bin/orthocheck pin_access $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+   bin/orthocheck pin_access build/gds/oc_clkinv_1.gds
    $PYTHON_EXE tests/cases/abutment/kit_wrapper.py -o build/cases/abutment/kit_wrapper.gds
    $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
        --path=build/cases/abutment/kit_wrapper.gds --topcell=kit_wrapper \
        --run_dir=build/kitdrc --mp=2 --no_density
    $PYTHON_EXE tests/cases/abutment/kit_pairs.py
+   $PYTHON_EXE tests/cases/pin_access/write_pin_cases.py
+   $PYTHON_EXE tests/cases/pin_access/kit_vias.py
 
 The wall times and results of those runs are given in the following table.
 
@@ -97,6 +102,16 @@ The wall times and results of those runs are given in the following table.
      - 1
      - 1.90 to 2.29 s
      - no finding, exit 0
+   * - pin-access deck
+     - sg13g2_stdcell.gds of the kit
+     - 84
+     - 2.18 to 2.57 s
+     - 15 findings, exit 1
+   * - pin-access deck
+     - build/gds/oc_clkinv_1.gds
+     - 1
+     - 1.82 to 1.93 s
+     - no finding, exit 0
    * - run_drc.py without density
      - kit_wrapper.gds
      - 84
@@ -107,9 +122,14 @@ The wall times and results of those runs are given in the following table.
      - 124
      - 57.0 s
      - 145 pairs as claimed, 7 listed misses, exit 1
+   * - kit_vias.py, run_drc.py in flat mode without density
+     - the pin-access cases with their vias drawn
+     - 15
+     - 47.0 s
+     - 15 cases as claimed, exit 0
 
-Most of the deck's time is KLayout start-up, because a single cell takes
-nearly as long as 84. The abutment deck over the kit's cells therefore
-uses about 2.6 s of the plan's 4 minutes for the decks on 95 cells. The
-second method runs in every ``make test`` and adds about a minute, which
-the plan's budget does not list.
+Most of each deck's time is KLayout start-up, because a single cell takes
+nearly as long as 84. The two decks over the kit's cells therefore use
+about 5 s of the plan's 4 minutes for the decks on 95 cells. The two
+second methods run in every ``make test`` and add about 1 min 45 s,
+which the plan's budget does not list.

@@ -3,9 +3,9 @@ Decks
 =====
 
 The three orthocheck decks run in KLayout in batch mode, one process for
-each deck over every cell of a GDS. The abutment deck is built. The
-pin-access deck and the LVS extras stand as rows of ``signoff/pending``,
-and their sections give the rules that each must hold when it is built.
+each deck over every cell of a GDS. The abutment and pin-access decks are
+built. The LVS extras stand as a row of ``signoff/pending``, and their
+section gives the rules that the deck must hold when it is built.
 
 1 Abutment
 ==========
@@ -323,17 +323,274 @@ and ``make abut-fault-check`` catches it.
 2 Pin access
 ============
 
-Every Metal1 signal pin must meet a vertical Metal2 track of the
-technology LEF's grid (pitch 0.48 um, offset 0) with a legal Via1, in
-both orientations.
+2.1 Rule
+--------
 
-The vias are chosen for all signal pins of a cell at once. One set of
-vias, one for each pin, must meet Via1 spacing, Metal2 spacing and Metal2
-minimum area between the landings of different nets. A cell whose pins
-can each be reached alone but not all together fails. The failing case
-for this rule is two 0.29 um high Metal1 pads stacked 0.18 um apart under
-the same single track: each takes a legal Via1, but the two Metal2
-landings end 0.18 um apart, where 0.21 um is required.
+A router reaches a cell's Metal1 pins only through Via1 from Metal2
+tracks. The pin-access deck (``decks/pin_access.drc``) passes a cell when
+every Metal1 signal pin can take a legal Via1 with its Metal2 landing on
+a track, and when all signal pins of the cell can take theirs at once.
+It is run as follows::
+
+   bin/orthocheck pin_access FILE.gds...
+
+The tracks are those of the kit's technology LEF, ``sg13g2_tech.lef``.
+The deck reads the Metal2 direction (vertical), pitch (0.48 um) and
+offset (0) from that file and refuses any other direction. The cell's
+left edge is taken to sit on a track, as it does when the block's rows
+start on the track grid. Because the site equals the pitch, every
+placement, normal or mirrored, sees the same tracks. The deck still works
+out the track positions of the mirrored placement and judges each
+distinct set, so a cell whose width is not a whole number of pitches is
+judged on both.
+
+A via position is a cut centred on a track at any y on the LEF's
+manufacturing grid (5 nm). It is legal when the following hold.
+
+- The cut and its Metal1 enclosure lie inside the Metal1 of the pin's
+  own net. One pair of opposite sides takes the end enclosure and the
+  other pair the side enclosure, as the kit's ``V1.c1`` allows.
+- A Metal2 landing of the track's width holds the cut with the Metal2
+  end enclosure and meets the Metal2 minimum area. It is placed anywhere
+  along the track that holds the cut, and it stays inside the row less
+  half of ``Mn_b`` at the top and bottom, as every Metal2 shape does under
+  the abutment deck, so that landings of neighbouring rows never meet.
+- The cut keeps ``V1_b`` from every Via1, and the landing keeps ``Mn_b``
+  from every Metal2, of another net in the cell. Both distances are
+  Euclidean, as the kit measures them.
+
+The values below are those of ihp-sg13g2 0.3.0. The Via1 enclosures are
+read from the LEF's ``ENCLOSURE BELOW`` and ``ENCLOSURE ABOVE`` and
+checked against the JSON keys where the JSON has them. A disagreement
+stops the run. The Metal2 end enclosure has no JSON key and comes from the
+LEF alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 12
+
+   * - Quantity
+     - Source
+     - Value
+   * - Via1 cut
+     - ``V1_a``
+     - 0.19 um
+   * - Metal1 side and end enclosure
+     - ``ENCLOSURE BELOW``, checked against ``V1_c`` and ``V1_c1``
+     - 0.01 and 0.05 um
+   * - Metal2 side and end enclosure
+     - ``ENCLOSURE ABOVE``, side checked against ``Mn_c``
+     - 0.005 and 0.05 um
+   * - Landing width
+     - ``Mn_a``, or the cut and both side enclosures if wider
+     - 0.20 um
+   * - Landing length
+     - ``Mn_d`` over the width, rounded up to the grid, or the cut and both
+       end enclosures if longer
+     - 0.72 um
+   * - Via1 and Metal2 spacing between nets
+     - ``V1_b`` and ``Mn_b``
+     - 0.22 and 0.21 um
+   * - Landing keep-out at the top and bottom edge
+     - ``Mn_b`` / 2
+     - 0.105 um
+
+A pin with no legal position on any track is a ``PIN.access`` finding.
+When the normal and mirrored placements see different tracks, the message
+names the track residue and the placement that failed.
+
+2.2 All pins at once
+--------------------
+
+Pins that each have a legal position may still block each other, so the
+deck also looks for one position for every signal pin of the cell at
+once, with ``V1_b``, ``Mn_b`` and the minimum landing met between the
+nets. At the LEF pitch, landings on neighbouring tracks are 0.28 um apart
+and cuts 0.29 um apart, so pins can meet only on a shared track. The
+deck refuses a pitch at which that fails. On one track the landings stack
+in some order, and each is placed as low as its own positions and the
+landing below allow. Two landings ``Mn_b`` apart keep their cuts ``Mn_b``
+plus both end enclosures (0.31 um) apart, which meets ``V1_b``, and the
+deck refuses rule values for which it would not.
+
+The search assigns pins to tracks, the pins with the fewest tracks first,
+and tries every order of the pins that share a track. Each assignment and
+each order counts as one choice. The search stops at 100,000 choices
+(``-limit`` sets another count), and a cell that reaches the limit stops
+the run with exit 2 and the cell's name, so it is never passed. When no
+assignment exists, the deck drops pins one at a time while the rest still
+conflict, and the ``PIN.together`` finding names the pins that are left
+and spans their pin shapes. Pins without any legal position are left out
+of this search, because ``PIN.access`` already reports them.
+
+Two pads of the via's own Metal1 size (0.29 um wide, 0.21 um high),
+0.18 um apart under one track, each have exactly one position, and their
+cuts end 0.20 um apart, where ``V1_b`` needs 0.22 um. This is the failing
+case of design review S3 (``pa_stacked``). The same pads one track apart
+pass (``pa_stacked_apart``). Square 0.29 um pads 0.18 um apart, as S3
+describes them, pass both rules (``pa_square_pads``). Each cut can move
+0.04 um away from the other pad, and the landings then extend away from
+each other, so they end 0.26 um apart.
+
+2.3 Pins and nets
+-----------------
+
+A signal pin is a Metal1 pin shape (8/2) with its label (8/25), joined to
+the Metal1 drawing (8/0) that touches it. Pin shapes with one label make
+one pin. VDD and VSS are not signal pins. A pin shape without a label or
+with two labels, and a label on no pin shape, stop the run with exit 2.
+The Via1 and Metal2 of a pin's own net are found through Via1, Metal2 and
+Metal1 from the pin's Metal1, and every other Via1 and Metal2 of the cell
+belongs to another net. Pins on Metal2 (10/2) are not judged. The kit has
+one, pin D of ``sg13g2_sdfbbp_1``, and its Metal2 counts as another net's
+for the other pins of that cell.
+
+2.4 Report and exit status
+--------------------------
+
+The report has the head, exit status and marker database
+(``build/decks/pin_access.lyrdb``) of the abutment deck (section 1.5),
+with two more lines in the head that name the track files. After the
+findings, a table gives for each cell and pin the number of legal via
+positions on the LEF grid, and marks a pin with exactly one, where a
+router has no second choice. The table also gives, as a figure and not a
+finding, the share of the placements on the ihp-sg13g2 platform's own
+Metal2 grid at which the pin has a legal position (design review R8). The
+platform grid is read from ``$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl``
+(pitch 0.42 um, offset 0). A 0.48 um site on that grid has seven
+placements, with the tracks at 0, 0.06, ... 0.36 um from the cell's left
+edge. The line below is an example::
+
+   pin   oc_clkinv_1   A            23  1/7
+
+Besides the causes of section 1.5, exit 2 covers a missing or garbled
+LEF or platform file, a Metal2 layer that is not vertical or lacks a
+pitch or offset, a LEF enclosure that disagrees with the JSON,
+``FLOW_HOME`` unset, a pin without a label, and the choice limit reached.
+
+``make decks`` runs the deck on the project's cells, where any finding
+fails ``make test``, and on every cell of the kit, whose report is the
+committed ``reports/pin_access.txt``.
+
+2.5 Results
+-----------
+
+The table below gives the results of the run that wrote
+``reports/pin_access.txt`` on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Signal pins
+     - ``PIN.access``
+     - ``PIN.together``
+     - One position only
+     - Reached at all 7 platform placements
+   * - oc_clkinv_1
+     - 2
+     - 0
+     - 0
+     - 0
+     - 0 (A and Y each at 1 of 7)
+   * - the kit's 84 cells
+     - 282
+     - 15
+     - 0
+     - 0
+     - 60
+
+The kit's 15 findings are pins whose Metal1 holds no cut with its
+enclosures over a 0.48 um track. Pin A of ``sg13g2_nand4_1`` is one of
+them. Its widest part (x 1.965 to 2.240 um) lies between the tracks at
+1.92 and 2.40 um, and the 0.24 um square that the 1.92 um track crosses
+is too small for the cut and its enclosures. Design review R8
+gives 52 of 255 kit pins at all seven placements. The deck counts 282
+labelled signal pins and 60 of them at all seven. The earlier figure
+was not made by this deck and the run behind it is not known.
+
+2.6 Cases
+---------
+
+``tests/cases/pin_access/write_pin_cases.py`` writes the deck's cases into
+``build/cases/pin_access/cases.gds``, with a record of the findings and
+position counts that each case claims, and ``tests/test_pin_access.py``
+checks both. Each limit has a passing case and one 5 nm past it, as the
+table below lists. Every case has its rails labelled VDD and VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Limit
+     - Past the limit
+   * - ``pa_width_at``, ``pa_width_past``
+     - a pin exactly the cut and both side enclosures wide (0.21 um)
+     - 5 nm narrower
+   * - ``pa_length_at``, ``pa_length_past``
+     - a 0.21 um pin exactly the cut and both end enclosures long (0.29 um)
+     - 5 nm shorter
+   * - ``pa_edge_at``, ``pa_edge_past``
+     - a wide pin whose edge lies the side enclosure past the cut
+     - 5 nm short of that
+   * - ``pa_area_at``, ``pa_area_past``
+     - another net's Metal2 above and below the track, ``Mn_b`` from a
+       0.72 um slot
+     - a slot 5 nm shorter
+   * - ``pa_neighbour_at``, ``pa_neighbour_past``
+     - another net's Metal2 ``Mn_b`` beside the landing
+     - 5 nm closer
+   * - ``pa_via_at``, ``pa_via_past``
+     - another net's Via1 ``V1_b`` beside the cut
+     - 5 nm closer
+
+The other cases are the S3 pads of section 2.2, two pins with 103 and
+17 positions drawn in both orders, a pin with its own Via1 and Metal2,
+which are no obstacle, and a cell 2.5 sites wide whose pin meets a track
+only in the normal placement. The hand count of ``oc_clkinv_1`` pin A
+(23 positions, 1 of 7 platform placements) is worked out in the test.
+Every case and the kit's cells are also mirrored about their own centre,
+and the report must not change, except for the 2.5-site cell, whose
+finding moves to the normal placement. The tests also cover the choice
+limit at and one below the count the S3 pads need (8), a track pitch at
+and past the point where neighbouring tracks meet, ``V1_b`` at and past
+the stacking bound, a pin without a label, a stray label, missing and
+garbled inputs, a kit named ``nokit`` and garbled results.
+
+2.7 Second method
+-----------------
+
+Each limit case, the S3 pads and the square pads carry in their record a
+via and landing drawn where the case puts them: at the lowest legal
+position, in the minimum-area slot, or at the only position. The record
+also names the kit's rules that judge that via and whether one of them
+must fire. ``tests/cases/pin_access/kit_vias.py`` draws the vias into
+copies of the cases and runs the kit's ``run_drc.py`` once, in flat mode
+without density, and ``tests/test_pin_access_kit.py`` runs it in every
+``make test``. A case whose vias the deck finds legal must have no marker
+of its watched rules, and a just-past case must have one.
+
+On 2026-12-22 the run took 47 s on 2 cores, and all 15 cases behaved as
+claimed. The just-past width and edge cases fired ``V1.c`` and ``V1.c1``,
+the length case ``V1.c1``, the slot and neighbour cases ``M2.b`` and the
+via case ``V1.b``. The S3 pads fired ``V1.b`` (cuts 0.20 um apart) and
+``M2.b`` (landings 0.10 um apart). The at-limit cases, the pads one track
+apart and the square pads had no watched marker, and the 0.72 um landing
+in its slot met ``M2.d`` exactly. The kit also marks ``M1.d`` on the
+small pads and ``V1.c1`` and ``M2.c1`` on the bare via of the via cases,
+which no rule of this deck judges.
+
+2.8 Not checked
+---------------
+
+The deck places only the landing. The router's wire along the track, and
+the track that a Metal2 pin such as D of ``sg13g2_sdfbbp_1`` takes, can
+still block a pin on the same track, and the deck does not see it. Via1
+and Metal2 of the pin's own net are not obstacles, although a landing
+closer than ``Mn_b`` to a separate piece of its own net's Metal2 breaks
+``M2.b`` in the kit's DRC. The Via1 array rule ``V1.b1`` and the wide-line
+rules ``Mn_e`` and ``Mn_f`` are not applied to landings, which are single
+cuts on 0.20 um lines.
 
 3 LVS extras
 ============

@@ -96,7 +96,13 @@ whose part is not built yet names the step that builds it and the row of
      - medium
      - The deck gates on the technology LEF's 0.48 um grid and the block
        routes on it.
-     - Not built yet: pin-access step (``plan:deck:pin_access``).
+     - ``decks/pin_access.drc`` reads the grid from ``sg13g2_tech.lef``
+       and reports the share of the seven 0.42 um placements as a figure
+       (``doc/decks.rst``, section 2.4). ``reports/pin_access.txt`` gives
+       60 of the kit's 282 labelled signal pins at all seven.
+       ``tests/test_pin_access.py``: ``test_clkinv_pin_a_platform_share_by_hand``,
+       ``test_kit_report_lists_every_kit_cell_and_pin``. The block's
+       ``MAKE_TRACKS`` is not built yet (``plan:block:central``).
    * - R9
      - LVS extras cannot report a cut feedback loop.
      - A cut loop leaves no loop to find.
@@ -117,10 +123,10 @@ whose part is not built yet names the step that builds it and the row of
      - 2.4 s a start over 95 cells.
      - medium
      - One KLayout process per deck.
-     - ``bin/orthocheck`` starts KLayout once for all files; the abutment
-       deck takes 2.3 s to 2.6 s over the kit's 84 cells on 2 cores
-       (``doc/budget.rst``, section 4). The other decks are not built
-       yet.
+     - ``bin/orthocheck`` starts KLayout once for all files. Over the
+       kit's 84 cells on 2 cores the abutment deck takes 2.3 s to 2.6 s
+       and the pin-access deck 2.2 s to 2.3 s (``doc/budget.rst``,
+       section 4). The LVS-extras deck is not built yet.
    * - R12
      - Branch and bound and the z3 reference have no budget, and the
        area objective is nonlinear.
@@ -170,9 +176,16 @@ whose part is not built yet names the step that builds it and the row of
      - high
      - One choice of vias for all signal pins of a cell at once, with
        Via1 and Metal2 spacing and Metal2 minimum area met between nets
-       (``doc/decks.rst``, section 2). The stacked pins are a failing
+       (``doc/decks.rst``, section 2.2). The stacked pins are a failing
        case.
-     - Not built yet: ``plan:case:pins_reachable_together``.
+     - ``PIN.together``. ``tests/test_pin_access.py``:
+       ``test_stacked_pads_pass_one_by_one_and_fail_together`` and
+       ``test_stacked_pads_one_track_apart_pass_both``. The failing pads
+       are 0.29 um wide and 0.21 um high. Square 0.29 um pads pass
+       together, because each cut can move 0.04 um away from the other
+       (``test_square_pads_pass_together``). The kit's DRC fires
+       ``V1.b`` and ``M2.b`` on the failing pads' only vias and passes the
+       square pads' (``tests/test_pin_access_kit.py``).
    * - S4
      - The first release would be cut while ``signoff/pending`` holds
        rows.
@@ -289,7 +302,9 @@ same form as the table above.
 3 Cases of the second reading
 =============================
 
-The second review's cases S1 to S3 concern parts that do not exist yet,
-so nothing was simulated for them. S1 holds for the plan's circuit
+The second review's cases S1 and S2 concern parts that do not exist yet,
+so nothing was simulated for them. S3 was run as deck cases
+(``doc/decks.rst``, section 2.2), and the square pads of its wording pass
+together, so the failing case uses pads of the via's own Metal1 size. S1 holds for the plan's circuit
 because each latch is transparent during the low phase of its own clock,
 so the new side's enable passes as soon as the old side's enable drops.

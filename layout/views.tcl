@@ -15,6 +15,34 @@ if {![file readable $source]} {
     exit 1
 }
 
+# Magic puts every layer of a pin's net into its port. The kit's ports
+# hold Metal1 only, and a router must not land on poly, so other layers
+# are dropped from the ports.
+proc metal1_ports {path} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set kept {}
+    set port 0
+    set keep 1
+    foreach line $lines {
+        if {[regexp {^\s*PORT\s*$} $line]} {
+            set port 1
+            set keep 1
+        } elseif {$port && [regexp {^\s*END\s*$} $line]} {
+            set port 0
+            set keep 1
+        } elseif {$port && [regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} {
+            set keep [expr {$layer eq "Metal1"}]
+        }
+        if {$keep} { lappend kept $line }
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [join $kept \n]
+    close $handle
+}
+
 set lef_dir [file join $env(OC_OUT_DIR) lef]
 set gds_dir [file join $env(OC_OUT_DIR) gds]
 file mkdir $lef_dir $gds_dir
@@ -27,6 +55,7 @@ if {[catch {
     }
     magic::select top cell
     magic::lef write [file join $lef_dir $cell.lef] -toplayer
+    metal1_ports [file join $lef_dir $cell.lef]
     magic::gds write [file join $gds_dir $cell.gds]
 } message]} {
     puts stderr "views.tcl: $cell: $message"

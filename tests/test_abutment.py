@@ -7,8 +7,6 @@ import json
 import os
 import pathlib
 import re
-import shutil
-import stat
 import subprocess
 import sys
 
@@ -16,7 +14,6 @@ import klayout.db as db
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-ORTHOCHECK = ROOT / "bin" / "orthocheck"
 CASES = ROOT / "tests" / "cases" / "abutment"
 TEMPLATE = ROOT / "decks" / "template.json"
 REPORT = ROOT / "reports" / "abutment.txt"
@@ -26,40 +23,13 @@ VIEWS = ROOT / "layout" / "views.tcl"
 MAGIC_CASES = ("oc_abut_ndiff", "oc_abut_pdiff", "oc_abut_pdiff_near")
 
 sys.path.insert(0, str(CASES))
+sys.path.insert(0, str(ROOT / "tests"))
 import write_cases  # noqa: E402
+from decktools import (assert_cannot_judge, boundary_cell, environment, fake_klayout, kit_gds,  # noqa: E402
+                       kit_root, nm, orthocheck, write_layout)
 
 FINDING = re.compile(r"^(ABUT\.\S+)\s+(\S+)\s+\((-?[\d.]+) (-?[\d.]+)\) \((-?[\d.]+) (-?[\d.]+)\)\s+(.*)$")
 HEAD = re.compile(r"^(cell|rule)\s+(\S+)\s+(\d+)$")
-
-
-def kit_root():
-    return pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-
-
-def kit_gds():
-    return kit_root() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
-
-
-def environment(tmp_path, **changes):
-    home = tmp_path / "home"
-    home.mkdir(exist_ok=True)
-    result = dict(os.environ, HOME=str(home))
-    for key, value in changes.items():
-        if value is None:
-            result.pop(key, None)
-        else:
-            result[key] = value
-    return result
-
-
-def orthocheck(tmp_path, *arguments, env=None):
-    return subprocess.run([str(ORTHOCHECK), "-out", str(tmp_path / "decks"), *map(str, arguments)],
-                          cwd=ROOT, env=env or environment(tmp_path), capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=300)
-
-
-def nm(text):
-    return int(round(float(text) * 1000))
 
 
 def parse(report):
@@ -76,18 +46,6 @@ def parse(report):
         if match:
             head[match.group(1)][match.group(2)] = int(match.group(3))
     return findings, head
-
-
-def write_layout(path, cells):
-    """cells: {name: [(layer, box), ...]}"""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    for name, shapes in cells.items():
-        cell = layout.create_cell(name)
-        for layer, box in shapes:
-            cell.shapes(layout.layer(*layer)).insert(box)
-    layout.write(str(path))
-    return path
 
 
 def case_writer():
@@ -246,17 +204,6 @@ def test_fault_build_fails_on_a_missing_gds(tmp_path):
 #  Inputs the deck cannot judge
 # ----------------------------------------------------------------------
 
-def assert_cannot_judge(result, *words):
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert result.stdout == ""
-    for word in words:
-        assert word in result.stderr
-
-
-def boundary_cell(width=1440):
-    return [((189, 4), db.Box(0, 0, width, 3780))]
-
-
 def test_missing_gds(tmp_path):
     assert_cannot_judge(orthocheck(tmp_path, "abutment", tmp_path / "none.gds"), "none.gds", "file missing")
 
@@ -341,50 +288,32 @@ def test_unknown_deck(tmp_path):
 #  Results the driver must refuse
 # ----------------------------------------------------------------------
 
-FAKE_KLAYOUT = """#!/bin/sh
-for argument in "$@"; do
-    case "$argument" in results=*) results="${argument#results=}" ;; esac
-done
-"""
-
-
-def fake_klayout(tmp_path, body):
-    folder = tmp_path / "fakebin"
-    folder.mkdir()
-    script = folder / "klayout"
-    script.write_text(FAKE_KLAYOUT + body)
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    path = write_layout(tmp_path / "cell.gds", {"cell": boundary_cell()})
-    env = environment(tmp_path, PATH=f"{folder}:{os.environ['PATH']}")
-    return orthocheck(tmp_path, "abutment", path, env=env), path
-
-
 def test_results_without_end_line(tmp_path):
     body = 'printf "rule\\tABUT.Act\\tx\\n" > "$results"\n'
-    result, _ = fake_klayout(tmp_path, body)
+    result, _ = fake_klayout(tmp_path, "abutment", body)
     assert_cannot_judge(result, "no end line")
 
 
 def test_results_with_unknown_line(tmp_path):
     body = 'printf "rule\\tABUT.Act\\tx\\nwhatever\\nend\\t0\\t0\\n" > "$results"\n'
-    result, _ = fake_klayout(tmp_path, body)
+    result, _ = fake_klayout(tmp_path, "abutment", body)
     assert_cannot_judge(result, "not understood")
 
 
 def test_results_missing(tmp_path):
-    result, _ = fake_klayout(tmp_path, "exit 0\n")
+    result, _ = fake_klayout(tmp_path, "abutment", "exit 0\n")
     assert_cannot_judge(result, "wrote no results")
 
 
 def test_results_that_miss_a_file(tmp_path):
     body = 'printf "rule\\tABUT.Act\\tx\\nend\\t0\\t0\\n" > "$results"\n'
-    result, _ = fake_klayout(tmp_path, body)
+    result, _ = fake_klayout(tmp_path, "abutment", body)
     assert_cannot_judge(result, "cell.gds: not judged")
 
 
 def test_klayout_crash(tmp_path):
     body = 'echo "ERROR: In abutment.drc: something broke" >&2\nexit 1\n'
-    result, _ = fake_klayout(tmp_path, body)
+    result, _ = fake_klayout(tmp_path, "abutment", body)
     assert_cannot_judge(result, "something broke")
 
 

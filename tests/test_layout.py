@@ -219,6 +219,28 @@ def test_clock_inverter_lef(tmp_path):
         assert expected in lines
 
 
+def port_layers(text):
+    layers = set()
+    for port in re.findall(r"^\s*PORT\s*$(.*?)^\s*END\s*$", text, re.S | re.M):
+        layers.update(re.findall(r"^\s*LAYER\s+(\S+)\s*;", port, re.M))
+    return layers
+
+
+# A router must land on the Metal1 of a port, never on its poly
+def test_lef_ports_hold_metal1_only(views):
+    assert port_layers(views["lef"].read_text()) == {"Metal1"}
+
+
+@pytest.mark.parametrize("lef", sorted((ROOT / "lef").glob("*.lef")), ids=lambda path: path.stem)
+def test_committed_lef_ports_hold_metal1_only(lef):
+    assert port_layers(lef.read_text()) == {"Metal1"}
+
+
+def test_port_layers_sees_a_poly_port():
+    text = "  PIN A\n    PORT\n      LAYER GatPoly ;\n        RECT 0 0 1 1 ;\n      LAYER Metal1 ;\n    END\n  END A\n"
+    assert port_layers(text) == {"GatPoly", "Metal1"}
+
+
 # ----------------------------------------------------------------------
 #  Rebuild
 # ----------------------------------------------------------------------

@@ -45,11 +45,7 @@ module Orthocheck
     end
 
     def nm(key)
-      value = fetch(key)
-      raise DeckError, "key #{key} in #{@path} is not a number (#{value.inspect})" unless value.is_a?(Numeric)
-      scaled = value * 1000.0
-      raise DeckError, "key #{key} in #{@path} (#{value} um) is not a whole number of nm" if (scaled - scaled.round).abs > 1e-6
-      scaled.round
+      whole(key, 1000.0, 'um', 'nm')
     end
 
     def count(key)
@@ -58,9 +54,26 @@ module Orthocheck
       value
     end
 
+    # An area in um2, as whole nm2
+    def nm2(key)
+      whole(key, 1_000_000.0, 'um2', 'nm2')
+    end
+
     # Half a spacing, rounded up to whole nm
     def half(key)
       (nm(key) + 1) / 2
+    end
+
+    private
+
+    def whole(key, scale, unit, target)
+      value = fetch(key)
+      raise DeckError, "key #{key} in #{@path} is not a number (#{value.inspect})" unless value.is_a?(Numeric)
+      scaled = value * scale
+      if (scaled - scaled.round).abs > 1e-3
+        raise DeckError, "key #{key} in #{@path} (#{value} #{unit}) is not a whole number of #{target}"
+      end
+      scaled.round
     end
   end
 
@@ -118,6 +131,13 @@ module Orthocheck
       index = @layout.find_layer(layer[0], layer[1])
       return RBA::Region.new if index.nil?
       RBA::Region.new(@cell.begin_shapes_rec(index)).merged
+    end
+
+    # Labels on a text layer as [string, point] pairs
+    def texts(layer)
+      index = @layout.find_layer(layer[0], layer[1])
+      return [] if index.nil?
+      RBA::Texts.new(@cell.begin_shapes_rec(index)).each.map { |text| [text.string, text.trans.disp] }
     end
 
     # Every layer with a shape in the cell or below it
@@ -204,6 +224,16 @@ module Orthocheck
 
     def file(path, count)
       @lines << ['file', path, count].join("\t")
+    end
+
+    # A track grid the deck used: its file, pitch, offset and placements
+    def grid(name, path, pitch, offset, placements)
+      @lines << ['grid', name, path, pitch, offset, placements].join("\t")
+    end
+
+    # A figure of one pin: legal via positions and platform placements reached
+    def pin(cell, name, positions, reached)
+      @lines << ['pin', cell, name, positions, reached].join("\t")
     end
 
     def skip(name, path)

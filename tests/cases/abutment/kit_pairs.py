@@ -254,7 +254,7 @@ def write_pairs(layout, lone, pairs, output):
 #  Kit run
 # ----------------------------------------------------------------------
 
-def run_kit(gds_path, run_dir, parts):
+def run_kit(gds_path, run_dir, parts, top=TOP):
     pdk_root = os.environ.get("PDK_ROOT", "")
     if not pdk_root:
         raise JudgeError("PDK_ROOT is not set")
@@ -269,7 +269,7 @@ def run_kit(gds_path, run_dir, parts):
 
     # Run
     threads = len(os.sched_getaffinity(0))
-    command = [sys.executable, str(runner), f"--path={gds_path}", f"--topcell={TOP}",
+    command = [sys.executable, str(runner), f"--path={gds_path}", f"--topcell={top}",
                f"--run_dir={run_dir}", "--run_mode=flat", "--no_density", f"--mp={parts}", f"--density_thr={threads}"]
     log_path = run_dir / "runner.out"
     with open(log_path, "w") as log:

@@ -44,17 +44,21 @@ a deck or the sign-off fails.
 The decks run in KLayout over every cell of the GDS files given:
 
     bin/orthocheck abutment build/gds/oc_clkinv_1.gds
+    bin/orthocheck pin_access build/gds/oc_clkinv_1.gds
 
 The report lists every cell judged and every finding. The exit status
 is 0 with no finding, 1 with findings and 2 when the deck cannot judge.
-The abutment deck is built; `doc/decks.rst` gives its rules. The
-pin-access deck and the LVS extras are rows of `signoff/pending`.
+The abutment and pin-access decks are built, and `doc/decks.rst` gives
+their rules. The pin-access deck reads the Metal2 tracks from the kit's
+`sg13g2_tech.lef` and the platform's tracks from
+`$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl`. The LVS extras are a
+row of `signoff/pending`.
 
 ## 4 Tools
 
 The project needs the following tools on PATH, with `PDK_ROOT` holding
-`ihp-sg13g2` and `PYTHON_EXE` naming a Python that has the `klayout`
-module.
+`ihp-sg13g2`, `FLOW_HOME` holding OpenROAD-flow-scripts' `platforms`
+folder and `PYTHON_EXE` naming a Python that has the `klayout` module.
 
 | Tool | Used for |
 |------|----------|
