@@ -544,8 +544,11 @@ table below lists. Every case has its rails labelled VDD and VSS.
      - another net's Via1 ``V1_b`` beside the cut
      - 5 nm closer
 
-The other cases are the S3 pads of section 2.2, two pins with 103 and
-17 positions drawn in both orders, a pin with its own Via1 and Metal2,
+The other cases are the S3 pads of section 2.2, the stacked pads with a
+third pin on its own track, whose name comes first in one case and last
+in the other and which the finding must leave out, a pin over two tracks
+that must leave the shared track to a pin that has only that one, two
+pins with 103 and 17 positions drawn in both orders, a pin with its own Via1 and Metal2,
 which are no obstacle, and a cell 2.5 sites wide whose pin meets a track
 only in the normal placement. The hand count of ``oc_clkinv_1`` pin A
 (23 positions, 1 of 7 platform placements) is worked out in the test.

@@ -267,6 +267,23 @@ def build(rules, template, end):
     case.via("B", 2 * writer.track, upper, upper - half - size.end_above)
     case.kit(ALL, False)
 
+    # A third pin on its own track is left out of the conflict, whether
+    # its name comes before or after the stacked pair
+    for name, (free, first, second) in (("pa_stacked_free_first", "ABC"), ("pa_stacked_free_last", "CAB")):
+        case = writer.case(name, f"pin {free} on its own track is no part of the conflict")
+        case.pin(first, writer.centred(pad_width, 1500, pad_height), 1)
+        case.pin(second, writer.centred(pad_width, 1500 + pad_height + gap, pad_height), 1)
+        case.pin(free, writer.pad(1500, 2 * writer.track), writer.pad_positions(writer.pad()))
+        case.expect("PIN.together", first, second)
+
+    # A pin that spans two tracks gives the shared one to a pin that has
+    # only that one
+    case = writer.case("pa_two_tracks", "a pin over two tracks moves off the shared one")
+    lower = writer.pad()
+    both = db.Box(lower.left, lower.bottom, lower.right + writer.track, lower.top)
+    case.pin("A", both, 2 * writer.pad_positions(lower))
+    case.pin("B", writer.centred(pad_width, 1500 + pad_height + gap, pad_height), 1)
+
     # Square 0.29 um pads 0.18 um apart: each cut can move 0.04 um away
     # from the other, which puts the landings 0.26 um apart
     lower = writer.pad()
