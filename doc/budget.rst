@@ -49,7 +49,7 @@ build/lib/slow_1p08V_125C/oc_clkinv_1.lib``).
 3 CI
 ====
 
-``.ci/run`` on a clean clone with an empty HOME took 3 min 37 s on 2
+``.ci/run`` on a clean clone with an empty HOME took 3 min 47 s on 2
 cores (``taskset -c 0,1``) on 2026-12-22, including the Debian packages,
 the Python virtual environment, the unit tests (among them the two decks'
 second methods, about 1 min 45 s together), the build into ``build/``,
