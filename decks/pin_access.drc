@@ -104,13 +104,15 @@ module Span
     result
   end
 
-  # Takes away the open interval (low, high) and snaps what is left to
-  # the grid
-  def cut(list, low, high, via)
+  # Takes away the open interval (low, high), and with a via snaps what
+  # is left to its grid
+  def cut(list, low, high, via = nil)
+    below = via ? via.snap_down(low) : low
+    above = via ? via.snap_up(high) : high
     list.flat_map do |first, last|
       pieces = []
-      pieces << [first, [last, via.snap_down(low)].min] if first <= low
-      pieces << [[first, via.snap_up(high)].max, last] if last >= high
+      pieces << [first, [last, below].min] if first <= low
+      pieces << [[first, above].max, last] if last >= high
       pieces.select { |a, b| a <= b }
     end
   end
@@ -246,13 +248,7 @@ class Access
     holes = (RBA::Region.new(RBA::Box.new(x1, box.bottom, x2, box.top)) - strip).each.map do |polygon|
       [polygon.bbox.bottom, polygon.bbox.top]
     end
-    spans = [[box.bottom, box.top]]
-    Span.merge(holes).each do |low, high|
-      spans = spans.flat_map do |first, last|
-        [[first, [last, low].min], [[first, high].max, last]].select { |a, b| a < b }
-      end
-    end
-    spans
+    Span.merge(holes).reduce([[box.bottom, box.top]]) { |spans, (low, high)| Span.cut(spans, low, high) }
   end
 
   # Landing bottoms for a cut centred at y: the landing holds the cut with
@@ -334,8 +330,6 @@ class Together
     @count = 0
     @fits = {}
   end
-
-  attr_reader :count
 
   def solve(names)
     order = names.sort_by { |name| [@choices[name].size, name] }

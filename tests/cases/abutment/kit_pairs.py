@@ -239,7 +239,11 @@ def write_pairs(layout, lone, pairs, output):
         for strap in placement.straps:
             top.shapes(metal).insert(strap.transformed(placement.offset))
 
-    # Drop the cases that take no part, so only placed cells reach the kit
+    write_top(layout, top, output)
+
+
+# Drops the cells that take no part, so only placed cells reach the kit
+def write_top(layout, top, output):
     for cell in list(layout.top_cells()):
         if cell.cell_index() != top.cell_index():
             cell.prune_cell()
@@ -318,9 +322,9 @@ def instances(placements):
 # variant, and its markers hold for every instance placed that way. The
 # rdb names only one instance as an example, so the instances are taken
 # from the layout instead.
-def cell_transforms(cell, placed, path):
+def cell_transforms(cell, placed, path, top=TOP):
     name, variant = cell.name(), cell.variant()
-    if name == TOP and not variant:
+    if name == top and not variant:
         return [db.Trans()]
 
     # The runner's merge renames a plain cell to name:org when another
@@ -328,7 +332,7 @@ def cell_transforms(cell, placed, path):
     if name.endswith(":org") and not variant:
         name = name[:-len(":org")]
     if name not in placed:
-        raise JudgeError(f"{path}: markers in cell {cell.qname()}, which is not placed under {TOP}")
+        raise JudgeError(f"{path}: markers in cell {cell.qname()}, which is not placed under {top}")
     if not variant:
         return placed[name]
     transforms = [trans for trans in placed[name] if orientation(trans) == variant]
@@ -338,15 +342,21 @@ def cell_transforms(cell, placed, path):
     return transforms
 
 
-def read_markers(paths, placed):
-    markers = []
+def load_reports(paths):
+    reports = []
     for path in paths:
         report = rdb.ReportDatabase("")
         try:
             report.load(str(path))
         except RuntimeError as error:
             raise JudgeError(f"{path}: not readable as a report ({error})") from None
+        reports.append((path, report))
+    return reports
 
+
+def read_markers(reports, placed, top=TOP):
+    markers = []
+    for path, report in reports:
         for item in report.each_item():
             rule = report.category_by_id(item.category_id()).name()
             cell = report.cell_by_id(item.cell_id())
@@ -358,7 +368,7 @@ def read_markers(paths, placed):
             if box.empty():
                 raise JudgeError(f"{path}: a {rule} marker carries no shape")
             local = box.to_itype(0.001)
-            for trans in cell_transforms(cell, placed, path):
+            for trans in cell_transforms(cell, placed, path, top):
                 markers.append((rule, local.transformed(trans)))
     return markers
 
@@ -445,7 +455,7 @@ def main(argv=None):
         write_pairs(layout, lone, pairs, output)
         reports = run_kit(output, pathlib.Path(args.run_dir), args.mp)
         placements = list(lone.values()) + pairs
-        markers = read_markers(reports, instances(placements))
+        markers = read_markers(load_reports(reports), instances(placements))
         assign(markers, placements)
     except InputError as error:
         print(f"kit_pairs: {error}", file=sys.stderr)

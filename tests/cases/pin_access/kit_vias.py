@@ -4,17 +4,18 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import collections
 import json
 import os
 import pathlib
 import sys
 
 import klayout.db as db
-import klayout.rdb as rdb
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "abutment"))
-from kit_pairs import InputError, JudgeError, read_layout, run_kit, value_box  # noqa: E402
+from kit_pairs import (InputError, JudgeError, assign, load_reports, read_layout, read_markers,  # noqa: E402
+                       run_kit, write_top)
 from write_cases import CaseError, kit_rules  # noqa: E402
 from write_pin_cases import LAYERS, Sizes, metal2_end  # noqa: E402
 
@@ -99,7 +100,7 @@ class Placement:
         self.case = case
         self.cell = cell
         self.offset = offset
-        self.markers = {}
+        self.markers = []
 
     def region(self):
         return self.cell.bbox().transformed(self.offset).enlarged(MARGIN, MARGIN)
@@ -129,23 +130,8 @@ def draw_vias(layout, gds_path, cases, size):
         top.insert(db.CellInstArray(cell.cell_index(), offset))
         placements.append(Placement(case, cell, offset))
 
-    # Drop the cases without vias, so only placed cells reach the kit
-    for cell in list(layout.top_cells()):
-        if cell.cell_index() != top.cell_index():
-            cell.prune_cell()
-    return placements
+    return top, placements
 
-
-def write_layout(layout, output):
-    output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = output.with_suffix(".tmp.gds")
-    layout.write(str(temporary))
-    os.replace(temporary, output)
-
-
-# ----------------------------------------------------------------------
-#  Kit run
-# ----------------------------------------------------------------------
 
 # ----------------------------------------------------------------------
 #  Markers
@@ -159,52 +145,11 @@ def category_names(categories):
     return names
 
 
-# Every case is placed once and unrotated, so a marker the kit reports in
-# a case cell moves to the top by that cell's one offset.
-def cell_offset(cell, offsets, path):
-    name = cell.name()
-    if name.endswith(":org"):
-        name = name[:-len(":org")]
-    if name == TOP and not cell.variant():
-        return db.Trans()
-    if name not in offsets or cell.variant() not in ("", "r0"):
-        raise JudgeError(f"{path}: markers in cell {cell.qname()}, which is not placed once under {TOP}")
-    return offsets[name]
-
-
-def read_markers(paths, placements):
-    offsets = {placement.case["name"]: placement.offset for placement in placements}
-    categories = set()
-    markers = []
-    for path in paths:
-        report = rdb.ReportDatabase("")
-        try:
-            report.load(str(path))
-        except RuntimeError as error:
-            raise JudgeError(f"{path}: not readable as a report ({error})") from None
-        categories |= category_names(report.each_category())
-
-        for item in report.each_item():
-            rule = report.category_by_id(item.category_id()).name()
-            cell = report.cell_by_id(item.cell_id())
-            box = db.DBox()
-            for value in item.each_value():
-                shape = value_box(value)
-                if shape is not None:
-                    box += shape
-            if box.empty():
-                raise JudgeError(f"{path}: a {rule} marker carries no shape")
-            markers.append((rule, box.to_itype(0.001).transformed(cell_offset(cell, offsets, path))))
-    return categories, markers
-
-
-def assign(markers, placements):
-    regions = [(placement.region(), placement) for placement in placements]
-    for rule, box in markers:
-        owners = [placement for region, placement in regions if box.inside(region)]
-        if not owners:
-            raise JudgeError(f"{rule} marker at {box} lies in no case")
-        owners[0].markers[rule] = owners[0].markers.get(rule, 0) + 1
+def report_categories(reports):
+    names = set()
+    for _, report in reports:
+        names |= category_names(report.each_category())
+    return names
 
 
 # ----------------------------------------------------------------------
@@ -224,7 +169,8 @@ def judge(placements, categories):
     width = max(len(placement.case["name"]) for placement in placements)
     for placement in placements:
         case = placement.case
-        watched = {rule: count for rule, count in placement.markers.items() if rule in case["watch"]}
+        counts = collections.Counter(rule for rule, _ in placement.markers)
+        watched = {rule: count for rule, count in counts.items() if rule in case["watch"]}
         if bool(watched) == case["fires"]:
             claimed += 1
             print(f"kit_vias  {case['name']:<{width}}  PASS")
@@ -232,7 +178,7 @@ def judge(placements, categories):
 
         # What the kit saw instead
         seen = describe(watched) if watched else f"no marker of {' '.join(case['watch'])}"
-        others = {rule: count for rule, count in placement.markers.items() if rule not in case["watch"]}
+        others = {rule: count for rule, count in counts.items() if rule not in case["watch"]}
         if others:
             seen += f", other {describe(others)}"
         print(f"kit_vias  {case['name']:<{width}}  MISS  {seen}")
@@ -254,11 +200,12 @@ def main(argv=None):
     try:
         cases = read_cases(json_path)
         layout = read_layout(gds_path)
-        placements = draw_vias(layout, gds_path, cases, via_size())
-        write_layout(layout, output)
-        reports = run_kit(output, pathlib.Path(args.run_dir), args.mp, TOP)
-        categories, markers = read_markers(reports, placements)
-        assign(markers, placements)
+        top, placements = draw_vias(layout, gds_path, cases, via_size())
+        write_top(layout, top, output)
+        reports = load_reports(run_kit(output, pathlib.Path(args.run_dir), args.mp, TOP))
+        categories = report_categories(reports)
+        placed = {placement.case["name"]: [placement.offset] for placement in placements}
+        assign(read_markers(reports, placed, TOP), placements)
         claimed = judge(placements, categories)
     except InputError as error:
         print(f"kit_vias: {error}", file=sys.stderr)
