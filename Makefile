@@ -31,7 +31,7 @@ BUILT_LEF  := $(CELLS:%=build/lef/%.lef)
 BUILT_LIB  := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views reports built cases decks unit test signoff budget release-check release clean \
+.PHONY: all views reports built cases decks block block-tests unit test signoff budget release-check release clean \
         abut-fault-build abut-fault-check
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -59,7 +59,7 @@ lib/%.lib: build/lib/%.lib
 verilog/%.v: lib/typ_1p20V_25C/%.lib verilog/annotate.tcl
 	$(TCLSH) verilog/annotate.tcl $< $@
 
-reports: $(DECKS:%=reports/%.txt)
+reports: $(DECKS:%=reports/%.txt) reports/block_pin_access.txt
 
 reports/%.txt: build/reports/%.txt
 	@mkdir -p $(dir $@)
@@ -161,6 +161,59 @@ abut-fault-check: $(CASE_DIR)/gds/oc_abut_ndiff.gds
 	$(ORTHOCHECK) -out $(CASE_DIR)/decks abutment $<
 
 # ----------------------------------------------------------------------
+#  Central block: OpenROAD-flow-scripts on ihp-sg13g2
+# ----------------------------------------------------------------------
+
+# The platform sets the map files with a plain =, so they and the tracks
+# go on the flow's command line. GDS comes from the committed layout.
+# The machine has two cores, whatever nproc reports.
+BLOCK         := central
+BLOCK_WORK    := build/block/$(BLOCK)
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK)/base
+BLOCK_LOGS    := $(BLOCK_WORK)/logs/ihp-sg13g2/$(BLOCK)/base
+BLOCK_GDS     := $(CELLS:%=build/block/gds/%.gds)
+CORES         := 2
+OPENROAD      := openroad -no_init -no_splash -exit
+
+FLOW := $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+        DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk \
+        WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+        MAKE_TRACKS=$(CURDIR)/block/make_tracks.tcl \
+        LATCH_MAP_FILE=$(CURDIR)/block/cells_latch.v \
+        CLKGATE_MAP_FILE=$(CURDIR)/block/cells_clkgate.v \
+        NUM_CORES=$(CORES)
+
+build/block/gds/%.gds: $(CURDIR)/mag/%.mag layout/views.tcl
+	@mkdir -p build/block
+	OC_CELL=$* OC_MAG_DIR=mag OC_OUT_DIR=build/block $(MAGIC) layout/views.tcl > build/block/views.$*.log 2>&1 \
+	    || { cat build/block/views.$*.log; exit 1; }
+
+# Legal Via1 centres of the pin-access deck, for the second method
+build/block/positions.txt: $(BLOCK_GDS) decks/pin_access.drc $(DECK_SRC) $(KIT_LEF) $(TRACKS)
+	$(ORTHOCHECK) -out build/block/decks -positions $@ pin_access $(BLOCK_GDS) > build/block/decks.txt \
+	    || { cat build/block/decks.txt; exit 1; }
+
+# Both logs hold a pin-access run: global routing's and detailed routing's
+block: $(BLOCK_GDS) build/block/positions.txt
+	$(FLOW) synth
+	$(PYTHON) block/check_cells.py $(CONFIG) $(BLOCK_RESULTS)/1_2_yosys.v
+	$(FLOW) finish
+	$(OPENROAD) -python block/check_grid.py $(CONFIG) $(BLOCK_RESULTS)/6_final.odb \
+	    $(BLOCK_LOGS)/5_1_grt.log $(BLOCK_LOGS)/5_2_route.log
+	@mkdir -p build/reports
+	$(OPENROAD) -python block/compare_access.py $(CONFIG) $(BLOCK_RESULTS)/6_final.odb build/block/positions.txt \
+	    build/block/pin_access.body
+	{ echo "# reports/block_pin_access.txt: written by block/compare_access.py on the central block (make block)"; \
+	  cat build/block/pin_access.body; } > build/reports/block_pin_access.txt
+
+build/reports/block_pin_access.txt: block ;
+
+# The committed report must be the one this run wrote
+block-tests: $(VENV)/bin/python
+	diff -u reports/block_pin_access.txt build/reports/block_pin_access.txt
+	PYTHONDONTWRITEBYTECODE=1 $(PYTEST) -q tests/block
+
+# ----------------------------------------------------------------------
 #  Tests and sign-off
 # ----------------------------------------------------------------------
 
@@ -173,11 +226,13 @@ $(VENV)/bin/python: requirements.txt
 
 unit: $(VENV)/bin/python
 	$(TCLSH) tests/all.tcl
-	PYTHONDONTWRITEBYTECODE=1 $(PYTEST) -q tests
+	PYTHONDONTWRITEBYTECODE=1 $(PYTEST) -q --ignore=tests/block tests
 
 test: unit
 	$(MAKE) -j2 built
 	$(MAKE) decks
+	$(MAKE) block
+	$(MAKE) block-tests
 	$(MAKE) signoff
 
 # The fault abut_diff_1dbu starts from the clean case cell's GDS
@@ -202,4 +257,4 @@ release: release-check
 
 clean:
 	rm -rf build/mag build/lef build/gds build/lib build/char build/extracted build/signoff \
-	    build/decks build/reports build/cases
+	    build/decks build/reports build/cases build/block

@@ -221,8 +221,9 @@ class Access
   end
 
   # Legal positions on track x: the count of via centres and the landing
-  # bottoms they allow. With stop, the first legal position ends the scan.
-  def on_track(pin, x, stop = false)
+  # bottoms they allow. With stop, the first legal position ends the scan;
+  # with found, each legal centre's y is added to it.
+  def on_track(pin, x, stop = false, found = nil)
     centres = enclosed(pin, x)
     return [0, []] if centres.empty?
 
@@ -238,6 +239,7 @@ class Access
         span = landing(y, walls)
         next if span.empty?
         count += 1
+        found << y if found
         landings.concat(span)
         return [count, landings] if stop
       end
@@ -392,16 +394,47 @@ class Together
 end
 
 # ----------------------------------------------------------------------
+#  Legal via centres, for a second method
+# ----------------------------------------------------------------------
+
+# Each legal cut centre of each signal pin at the placement whose left
+# edge sits on a track, in nm from the cell's lower left corner. The
+# block's pin-access comparison reads this file.
+class Positions
+  def initialize(path)
+    @path = path
+    @lines = []
+    @count = 0
+  end
+
+  def cell(name, box, residues)
+    @lines << ['cell', name, box.width, box.height, residues].join("\t")
+  end
+
+  def position(cell, pin, x, y)
+    @count += 1
+    @lines << ['position', cell, pin, x, y].join("\t")
+  end
+
+  # Written last, so that a run that broke off has no end line
+  def finish
+    @lines << ['end', @count].join("\t")
+    File.write(@path, @lines.join("\n") + "\n")
+  end
+end
+
+# ----------------------------------------------------------------------
 #  Deck
 # ----------------------------------------------------------------------
 
 class PinAccess
-  def initialize(via, track, platform, limit, results)
+  def initialize(via, track, platform, limit, results, positions)
     @via = via
     @track = track
     @platform = platform
     @limit = limit
     @results = results
+    @positions = positions
   end
 
   def check(cell)
@@ -415,7 +448,8 @@ class PinAccess
                    'mirrored' => Grid.residues(@track, @via.site, box, true) }
     residues = placements.values.flatten.uniq
     figures = nil
-    residues.each do |residue|
+    @positions&.cell(cell.name, box, residues.size)
+    residues.each_with_index do |residue, index|
       where = residues.size == 1 ? '' : " at track residue #{Orthocheck.um(residue)} um (#{names_of(placements, residue)})"
       choices = {}
       counts = {}
@@ -423,7 +457,9 @@ class PinAccess
         choices[pin.name] = {}
         counts[pin.name] = 0
         reach(pin, residue, @track.pitch).each do |x|
-          count, landings = access.on_track(pin, x)
+          found = @positions && index.zero? ? [] : nil
+          count, landings = access.on_track(pin, x, false, found)
+          found&.each { |y| @positions.position(cell.name, pin.name, x - box.left, y - box.bottom) }
           next if count.zero?
           counts[pin.name] += count
           choices[pin.name][x] = landings
@@ -506,6 +542,8 @@ results.grid('lef', lef.path, track.pitch, track.offset, track.pitch / track.pit
 results.grid('platform', platform.path, platform.track.pitch, platform.track.offset,
              platform.track.pitch / platform.track.pitch.gcd(via.site))
 
-deck = PinAccess.new(via, track, platform.track, limit, results)
+positions = $positions.to_s.empty? ? nil : Positions.new($positions)
+deck = PinAccess.new(via, track, platform.track, limit, results, positions)
 Orthocheck.each_cell($list, results) { |cell| deck.check(cell) }
 results.finish
+positions&.finish

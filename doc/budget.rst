@@ -202,3 +202,42 @@ nearly as long as 84. The two decks over the kit's cells therefore use
 about 5 s of the plan's 4 minutes for the decks on 95 cells. The two
 second methods run in every ``make test`` and add about 1 min 45 s,
 which the plan's budget does not list.
+
+5 Central block
+===============
+
+``make block`` builds the cells' GDS from the committed layout, runs the
+pin-access deck for its via positions, and takes the central block
+through OpenROAD-flow-scripts from synthesis to the final GDS with
+``NUM_CORES=2``, followed by the grid check and the pin-access
+comparison. The figures below come from ``farm-bench -n 3 --warmup 0
+--pin 0,1`` on 2026-12-23, each run starting from an empty
+``build/block``, and the table gives the minimum, median and maximum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Minimum
+     - Median
+     - Maximum
+   * - Wall time
+     - 58.0 s
+     - 59.0 s
+     - 62.5 s
+   * - CPU time, user and system
+     - 74.9 s
+     - 75.8 s
+     - 81.0 s
+   * - Peak memory
+     - 609 MiB
+     - 610 MiB
+     - 610 MiB
+
+The peak belongs to detailed routing. The block's time is within the
+plan's 4.5 minutes for a block of the size of gcd. Two runs of that day
+wrote the same routed database byte for byte, and the last of the
+``farm-bench`` runs wrote the same ``reports/block_pin_access.txt`` as
+the first run of the day. The tests of ``tests/block/`` that read the
+block's outputs took about 10 s.
+

@@ -333,6 +333,10 @@ a track, and when all signal pins of the cell can take theirs at once.
 It is run as follows::
 
    bin/orthocheck pin_access FILE.gds...
+   bin/orthocheck -positions FILE pin_access FILE.gds...
+
+The second form also writes every legal via centre to ``FILE``
+(section 2.8).
 
 The tracks are those of the kit's technology LEF, ``sg13g2_tech.lef``.
 The deck reads the Metal2 direction (vertical), pitch (0.48 um) and
@@ -591,7 +595,39 @@ in its slot met ``M2.d`` exactly. The kit also marks ``M1.d`` on the
 small pads and ``V1.c1`` and ``M2.c1`` on the bare via of the via cases,
 which no rule of this deck judges.
 
-2.8 Not checked
+2.8 Against the router in the block
+-----------------------------------
+
+The central block (README section 3) gives a second method on the
+project's own cells. With ``-positions FILE``, the pin-access deck writes
+every legal Via1 centre of every signal pin, at the placement whose left
+edge sits on a track, in nm from the cell's lower left corner
+(``build/block/positions.txt``). ``block/compare_access.py`` reads the
+routed database, takes for each row cell, orientation and signal pin the
+access points that OpenROAD's pin access kept for every instance in that
+orientation, turns them back into the cell's frame, and writes
+``reports/block_pin_access.txt``. Each ``pin`` line gives the number of
+instances, the deck's positions, the router's points, those of them on a
+Metal2 track and those at a deck position. A pin agrees when both methods
+reach it or neither does. Pins on no net keep no access point and are
+listed apart on ``nonet`` lines with their count. The ``deck``,
+``router`` and ``extra`` lines give the deck's positions as runs, the
+router's on-track points and the router's on-track points that are not
+deck positions.
+
+In the run of 2026-12-23 (``make block``) all 10 pins by orientation of
+``oc_clkinv_1`` and ``oc_dlatp_1`` agree. The router also takes points
+that the deck does not, in two ways. Its points off the tracks (at 0.44
+and 0.52 um for pin A of ``oc_clkinv_1``) jog the Metal2, which the deck
+never does. Its on-track points just outside the deck's range, such as 1.56
+and 1.80 um on pin A (deck 1.585 to 1.695 um) and 0.60 and 3.12 um on
+pin Y (deck 0.695 to 3.085 um), place a via whose own Metal1 enclosure
+reaches past the pin's Metal1. That is the router's via that the deck
+does not model yet (``plan:deck:pin_access_router_via``).
+``tests/block/test_block.py`` checks pin A of ``oc_clkinv_1`` against a
+hand count and requires agreement on every pin.
+
+2.9 Not checked
 ---------------
 
 The deck places only the landing. The router's wire along the track, and

@@ -45,8 +45,17 @@ whose part is not built yet names the step that builds it and the row of
        ``ADDITIONAL_SLOW_LIBS`` and passes the map files and
        ``MAKE_TRACKS`` on the make command line, with a post-synthesis
        cell check.
-     - Not built yet: central block step; ``central:routed`` and
-       ``plan:block:central`` are pending.
+     - ``make block`` (``block/central/config.mk``, ``Makefile``).
+       ``block/check_cells.py`` after synthesis, which found 4
+       ``oc_clkinv_1`` and 8 ``oc_dlatp_1`` in the run of 2026-12-23.
+       ``tests/block/test_block.py``:
+       ``test_netlist_holds_every_row_cell``,
+       ``test_netlist_without_a_project_cell_fails`` (the patch
+       ``tests/faults/block_cell_removed.patch`` on a copy),
+       ``test_missing_netlist_cannot_be_judged``,
+       ``test_garbled_netlist_cannot_be_judged``. ``signoff run``'s
+       routed check passes on the block (``central:routed`` is no longer
+       pending); ``plan:block:central`` holds the cells not in it yet.
    * - R3
      - A 1 dbu abutment fault cannot be drawn in Magic.
      - A move of 1 nm is snapped away and the fault catches nothing.
@@ -105,8 +114,15 @@ whose part is not built yet names the step that builds it and the row of
        (``doc/decks.rst``, section 2.4). ``reports/pin_access.txt`` gives
        60 of the kit's 282 labelled signal pins at all seven.
        ``tests/test_pin_access.py``: ``test_clkinv_pin_a_platform_share_by_hand``,
-       ``test_kit_report_lists_every_kit_cell_and_pin``. The block's
-       ``MAKE_TRACKS`` is not built yet (``plan:block:central``).
+       ``test_kit_report_lists_every_kit_cell_and_pin``. The block
+       routes on ``block/make_tracks.tcl`` (Metal2 0.48 um, offset 0), and
+       ``block/check_grid.py`` requires every row and project instance on
+       that grid (``tests/block/test_block.py``:
+       ``test_block_lies_on_the_metal2_grid``, and ``test_moved_instance``,
+       where moves of 240 nm and 5 nm fail and one of 480 nm passes).
+       ``reports/block_pin_access.txt`` compares the router's access
+       points with the deck's positions (``test_no_pin_is_reached_by_one_method_only``,
+       ``test_pin_a_of_the_inverter_against_a_hand_count``).
    * - R9
      - LVS extras cannot report a cut feedback loop.
      - A cut loop leaves no loop to find.
@@ -120,8 +136,15 @@ whose part is not built yet names the step that builds it and the row of
      - At step 1 the central block instantiates cells not yet drawn.
      - medium
      - The block's flow starts only once its cells exist. The release
-       part of this fix is replaced by S4.
-     - ``central:routed`` is pending until the block exists.
+       part of this fix is replaced by S4, and the start by the block-now
+       order of section 7: the block holds the central cells drawn so far
+       and each new one joins it in the issue that draws it
+       (``DEVELOPERS.md``).
+     - ``make test`` runs ``make block`` on the row cells of
+       ``signoff/central.toml``, and ``block/check_cells.py`` fails when
+       one of them is not in the netlist
+       (``test_netlist_without_a_project_cell_fails``). The cells not in
+       the block yet stand in ``plan:block:central``.
    * - R11
      - KLayout start-up per cell eats the deck budget.
      - 2.4 s a start over 95 cells.
@@ -201,7 +224,7 @@ whose part is not built yet names the step that builds it and the row of
        last step. The central configuration's SIGNOFF PASS is an
        internal milestone.
      - ``make release`` refuses while ``signoff/pending`` holds a row
-       (``tests/test_release.py``); README section 3.
+       (``tests/test_release.py``); README section 5.
 
 2 Review of the decks
 =====================
@@ -653,3 +676,59 @@ Their findings and what was done are listed below.
      - Not taken now; the failure is named either way.
      - ``tests/test_latch.py``.
 
+7 Review of the block-now order and the router's via
+====================================================
+
+The plan's section 7 review covered two changes: the central block is
+built as soon as its first cells exist and grows with them, and the
+pin-access deck models the via that a router places, with its own
+Metal1. Its findings are listed below. The first change is built; the
+second is the pin-access issue of the router's via and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The router-via model checks Metal1 spacing only against other
+       nets.
+     - ``sg13g2_a221oi_1`` pin A2: the model accepts 30 positions on
+       track 2.88 um, and at every one the patch leaves a 0.07 um notch
+       against A2's own arm (``M1.b``).
+     - high
+     - The cell's Metal1 with the patch added must meet ``M1.b`` as space
+       and notch over every net, ``M1.a``, ``M1.e`` and ``M1.d``.
+     - Not built yet: ``plan:deck:pin_access_router_via``.
+   * - G2
+     - The router comparison cannot catch a lenient deck, and depends on
+       the row's offset.
+     - A deck that passes A2 agrees with a router that has no on-track
+       point there. ``sg13g2_sdfbbp_1`` CLK has an on-track router point
+       at 2 of 8 row offsets.
+     - medium
+     - The router runs at every row offset in both orientations and the
+       union is taken; deck positions on pins the router reaches on no
+       track go through the kit's DRC.
+     - Not built yet: ``plan:deck:pin_access_router_via``. The block's
+       comparison already takes the union over the row offsets and
+       orientations that the block holds.
+   * - G3
+     - A pin on no net has no router access point.
+     - Clock-tree synthesis added an ``oc_clkinv_1`` as a dummy load
+       whose Y is on no net.
+     - low
+     - Router points are taken per master, orientation and pin over all
+       instances; pins on no net are listed apart with a count.
+     - ``block/compare_access.py`` and ``reports/block_pin_access.txt``
+       (``nonet`` lines). ``tests/block/test_block.py``:
+       ``test_verdicts`` gives a pin on no net the verdict ``no net``,
+       outside the pin count and the disagreements, and the report's
+       count of instance pins on no net. The block of 2026-12-23 has no
+       such pin: CTS cloned ``oc_clkinv_1`` into 16 instances, each with
+       both pins on a net.

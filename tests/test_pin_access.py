@@ -297,6 +297,49 @@ def test_clkinv_pin_a_platform_share_by_hand(clkinv):
 
 
 # ----------------------------------------------------------------------
+#  Via centres for the block's second method (-positions)
+# ----------------------------------------------------------------------
+
+def read_positions(path):
+    lines = [line.split("\t") for line in path.read_text().splitlines()]
+    assert lines[-1][0] == "end"
+    points = collections.defaultdict(set)
+    for fields in lines[:-1]:
+        if fields[0] == "position":
+            points[(fields[1], fields[2])].add((int(fields[3]), int(fields[4])))
+    assert int(lines[-1][1]) == sum(len(value) for value in points.values())
+    return {fields[1]: tuple(int(value) for value in fields[2:]) for fields in lines if fields[0] == "cell"}, points
+
+
+# Every pin of every case cell: as many centres as the report counts
+def test_positions_match_the_counts(tmp_path, case_run):
+    path = tmp_path / "positions.txt"
+    result = orthocheck(tmp_path, "-positions", path, "pin_access", case_run["gds"])
+    assert result.returncode == 1, result.stderr
+    cells, points = read_positions(path)
+    assert set(cells) == set(case_run["head"]["cell"])
+    counts = {key: len(value) for key, value in points.items()}
+    assert counts == {key: figure[0] for key, figure in case_run["pins"].items() if figure[0]}
+
+
+# The hand count of pin A above, centre by centre, in the cell's frame
+def test_positions_of_clkinv_pin_a_by_hand(tmp_path, clkinv):
+    path = tmp_path / "positions.txt"
+    gds = pathlib.Path(clkinv[0].args[-1])
+    result = orthocheck(tmp_path, "-positions", path, "pin_access", gds)
+    assert result.returncode == 0, result.stderr
+    cells, points = read_positions(path)
+    assert cells == {"oc_clkinv_1": (1440, 3780, 1)}
+    assert points[("oc_clkinv_1", "A")] == {(480, y) for y in range(1585, 1696, 5)}
+
+
+def test_positions_from_the_abutment_deck_cannot_judge(tmp_path, clkinv):
+    gds = pathlib.Path(clkinv[0].args[-1])
+    result = orthocheck(tmp_path, "-positions", tmp_path / "positions.txt", "abutment", gds)
+    assert_cannot_judge(result, "pin_access deck only")
+
+
+# ----------------------------------------------------------------------
 #  Inputs the deck cannot judge
 # ----------------------------------------------------------------------
 

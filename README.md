@@ -30,17 +30,42 @@ every deck and study not built yet, are rows of `signoff/pending`.
 Two commands set up and run everything, from the project's root:
 
     make          # builds every cell from source and writes all views
-    make test     # unit tests, the build into build/, and signoff run
+    make test     # unit tests, the build into build/, the block and signoff run
 
 `make` writes the committed views (`mag/`, `lef/`, `lib/<corner>/`,
-`verilog/`) and the deck reports on the kit's cells (`reports/`). `make
-test` builds the same views into `build/`, runs the decks on the
-project's cells, where any finding fails, compares the kit reports with a
-fresh run, and runs `signoff run signoff/central.toml`, whose rebuilt
-check compares the views with the committed ones. It fails when a test,
-a deck or the sign-off fails.
+`verilog/`) and the reports (`reports/`): the deck reports on the kit's
+cells and the central block's pin-access comparison. `make test` builds
+the same views into `build/`, runs the decks on the project's cells,
+where any finding fails, compares the kit reports with a fresh run,
+places and routes the central block, and runs `signoff run
+signoff/central.toml`, whose rebuilt check compares the views with the
+committed ones and whose routed check judges the block. It fails when a
+test, a deck, a block check or the sign-off fails.
 
-## 3 Decks
+## 3 Central block
+
+`make block` places and routes `block/central/`, a small clock design
+that uses every row cell of `signoff/central.toml` beside the kit's
+cells, with OpenROAD-flow-scripts on the ihp-sg13g2 platform, into
+`build/block/`. The library enters as extra LEF, Liberty and GDS, the
+GDS built from the committed `mag/` files. The Metal2 tracks follow the
+technology LEF (0.48 um, offset 0, `block/make_tracks.tcl`), and the
+core starts on that grid. Three checks run with it.
+
+- After synthesis, `block/check_cells.py` requires every row cell in the
+  netlist and prints its instance count.
+- After routing, `block/check_grid.py` requires every row and every
+  project instance to start on a Metal2 track, and no pin-access error
+  (DRT-0073, DRT-0087) on a project cell in the routing logs.
+- `block/compare_access.py` compares OpenROAD's access points with the
+  legal Via1 centres of the pin-access deck for each cell, orientation
+  and pin, and writes `reports/block_pin_access.txt`.
+
+The flow's own `make lvs` is not used; `signoff run` judges the block's
+DRC and LVS. Each new central cell joins the block in the issue that
+draws it (`DEVELOPERS.md`).
+
+## 4 Decks
 
 The decks run in KLayout over every cell of the GDS files given:
 
@@ -55,11 +80,12 @@ their rules. The pin-access deck reads the Metal2 tracks from the kit's
 `$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl`. The LVS extras are a
 row of `signoff/pending`.
 
-## 4 Tools
+## 5 Tools
 
 The project needs the following tools on PATH, with `PDK_ROOT` holding
-`ihp-sg13g2`, `FLOW_HOME` holding OpenROAD-flow-scripts' `platforms`
-folder and `PYTHON_EXE` naming a Python that has the `klayout` module.
+`ihp-sg13g2`, `FLOW_HOME` holding OpenROAD-flow-scripts' flow folder
+(its `Makefile` and `platforms`) and `PYTHON_EXE` naming a Python that
+has the `klayout` module.
 
 | Tool | Used for |
 |------|----------|
@@ -69,6 +95,7 @@ folder and `PYTHON_EXE` naming a Python that has the `klayout` module.
 | KLayout 0.30 (`klayout` and the Python module) | decks, template derivation, deck cases and layout tests |
 | tclsh 8.6 with tcllib | build scripts, characteriser, Tcl tests |
 | Icarus Verilog (`iverilog`, `vvp`) | the test of the latch's Verilog model |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD 26Q2 and Yosys 0.69 | the central block, its grid check and pin-access comparison |
 | GNU make | the two commands above |
 
 Python packages for the tests (`requirements.txt`) are installed by `make
@@ -80,7 +107,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `signoff/pending` with its reason. No release is cut while
 `signoff/pending` holds a row.
 
-## 5 Layout
+## 6 Layout
 
 | Folder | Contents |
 |--------|----------|
@@ -91,7 +118,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | `char/` | characterisation |
 | `decks/`, `decks/lib/` | KLayout decks, their shared Ruby and the template they read |
 | `bin/` | `orthocheck`, the deck driver |
-| `reports/` | deck reports on the kit's cells |
+| `block/`, `block/central/` | central block: RTL, flow settings, tracks, cell maps and its checks |
+| `reports/` | deck reports on the kit's cells, the block's pin-access comparison |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/`, `misses.txt` |
 | `doc/` | design review table, budget, cell and deck descriptions |
