@@ -17,8 +17,9 @@ LAYOUT_LIB := $(wildcard layout/lib/*.tcl) spec/template.tcl tech/rules.tcl
 CHAR_SRC   := char/char.tcl $(wildcard char/lib/*.tcl)
 
 ORTHOCHECK := bin/orthocheck
-DECKS      := abutment pin_access
-DECK_SRC   := $(wildcard decks/lib/*.rb) decks/template.json bin/orthocheck tech/rules.tcl
+DECKS      := abutment pin_access lvs_extras
+DECK_SRC   := $(wildcard decks/lib/*.rb) decks/template.json decks/roles.tcl bin/orthocheck tech/rules.tcl
+KIT_CDL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 KIT_GDS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_LEF    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 TRACKS     := $(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
@@ -32,7 +33,7 @@ BUILT_LIB  := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 
 .PHONY: all views reports built cases decks block block-tests unit test signoff budget release-check release clean \
-        abut-fault-build abut-fault-check
+        abut-fault-build abut-fault-check latch-fault-build latch-fault-check
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -110,9 +111,17 @@ build/reports/%.txt: decks/%.drc $(DECK_SRC) $(KIT_GDS) $(KIT_LEF) $(TRACKS)
 	  cat $@.body; } > $@
 	rm -f $@.body
 
+build/reports/lvs_extras.txt: decks/lvs_extras.lvs $(DECK_SRC) $(KIT_GDS) $(KIT_CDL)
+	@mkdir -p $(dir $@)
+	$(ORTHOCHECK) -out build/decks/kit lvs_extras $(KIT_GDS) > $@.body; \
+	    status=$$?; if [ $$status -gt 1 ]; then rm -f $@.body; exit 1; fi
+	{ echo "# reports/lvs_extras.txt: written by bin/orthocheck lvs_extras on the kit's cells (make reports)"; \
+	  cat $@.body; } > $@
+	rm -f $@.body
+
 # A label on Metal1 without its pin shape reads as an inner net's name, so
 # the pins that the pin-access deck judged must be the LEF's signal pins.
-decks: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(DECKS:%=build/reports/%.txt)
+decks: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cdl/%.cdl) $(DECKS:%=build/reports/%.txt)
 	@mkdir -p build/decks/cells
 	for deck in $(DECKS); do \
 	    $(ORTHOCHECK) -out build/decks/cells $$deck $(CELLS:%=build/gds/%.gds) > build/decks/cells/$$deck.txt \
@@ -159,6 +168,25 @@ abut-fault-build:
 
 abut-fault-check: $(CASE_DIR)/gds/oc_abut_ndiff.gds
 	$(ORTHOCHECK) -out $(CASE_DIR)/decks abutment $<
+
+# Latch faults: the patched script builds into a folder of its own, and
+# the LVS-extras deck judges it against the unchanged CDL
+LATCH_FAULT := build/faults/oc_dlatp_1
+
+$(LATCH_FAULT)/gds/oc_dlatp_1.gds: layout/oc_dlatp_1.tcl $(LAYOUT_LIB) layout/views.tcl
+	rm -rf $(LATCH_FAULT)
+	mkdir -p $(LATCH_FAULT)/mag
+	OC_CELL=oc_dlatp_1 OC_MAG_DIR=$(LATCH_FAULT)/mag $(MAGIC) layout/build.tcl > $(LATCH_FAULT)/mag.log 2>&1 \
+	    || { cat $(LATCH_FAULT)/mag.log; exit 1; }
+	OC_CELL=oc_dlatp_1 OC_MAG_DIR=$(LATCH_FAULT)/mag OC_OUT_DIR=$(LATCH_FAULT) $(MAGIC) layout/views.tcl \
+	    > $(LATCH_FAULT)/views.log 2>&1 || { cat $(LATCH_FAULT)/views.log; exit 1; }
+
+latch-fault-build:
+	rm -rf $(LATCH_FAULT)
+	$(MAKE) --no-print-directory $(LATCH_FAULT)/gds/oc_dlatp_1.gds
+
+latch-fault-check: $(LATCH_FAULT)/gds/oc_dlatp_1.gds
+	$(ORTHOCHECK) -out $(LATCH_FAULT)/decks lvs_extras $(LATCH_FAULT)/gds/oc_dlatp_1.gds
 
 # ----------------------------------------------------------------------
 #  Central block: OpenROAD-flow-scripts on ihp-sg13g2

@@ -207,6 +207,42 @@ about 5 s of the plan's 4 minutes for the decks on 95 cells. The two
 second methods run in every ``make test`` and add about 1 min 45 s,
 which the plan's budget does not list.
 
+The LVS-extras deck runs the kit's LVS once a cell, two cells at a time.
+It was timed with ``farm-bench --warmup 0 --pin 0,1`` on 2026-12-23, twice
+over the kit's cells and three times over the project's two cells, with
+the commands below, and the table gives the range and the peak memory::
+
+   bin/orthocheck lvs_extras $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+   bin/orthocheck lvs_extras build/gds/oc_clkinv_1.gds build/gds/oc_dlatp_1.gds
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Cells
+     - Wall time
+     - CPU time
+     - Peak memory
+     - Result
+   * - sg13g2_stdcell.gds of the kit
+     - 84
+     - 131.5 to 134.1 s
+     - 260.3 to 266.0 s
+     - 416 MiB
+     - 10 findings, exit 1
+   * - the project's two cells
+     - 2
+     - 5.1 to 6.9 s
+     - 8.3 to 10.4 s
+     - 402 MiB
+     - no finding, exit 0
+
+With the other two decks, the decks over the kit's 84 cells take about
+2 min 20 s of the plan's 4 minutes. The deck's tests
+(``tests/test_lvs_extras.py``, 52 tests with about 30 single-cell runs)
+took 73 s in the session's own run and add to the unit tests that are
+already over their line.
+
 5 Central block
 ===============
 

@@ -2,10 +2,10 @@
 Decks
 =====
 
-The three orthocheck decks run in KLayout in batch mode, one process for
-each deck over every cell of a GDS. The abutment and pin-access decks are
-built. The LVS extras stand as a row of ``signoff/pending``, and their
-section gives the rules that the deck must hold when it is built.
+The three orthocheck decks run in KLayout in batch mode. The abutment
+and pin-access decks take one process over every cell of the GDS files,
+and the LVS-extras deck one process a cell, because it includes the
+kit's LVS deck, which judges one top cell.
 
 1 Abutment
 ==========
@@ -642,15 +642,158 @@ cuts on 0.20 um lines.
 3 LVS extras
 ============
 
-Storage nodes are named in the CDL and a role table, and are found in the
-layout through the LVS cross-reference. Each must sit in a loop of two
-inverting stages with a clocked feedback device.
+3.1 Rules
+---------
 
-The deck also checks, for each level of the clock, which paths conduct.
-In the hold level the transfer device must be off, and the keeper must
-have a conducting pull-up and a conducting pull-down path, so that either
-stored value is driven. In the transparent level the transfer device must
-be on. A keeper whose clock and inverted clock are swapped in both the
-CDL and the layout passes LVS and the loop rules, yet leaves the node
-floating in hold, where 100 pA of leakage on 2 fF moves it 0.6 V in
-12 us. That keeper is a failing case of this rule.
+The LVS-extras deck (``decks/lvs_extras.lvs``) judges what the kit's LVS
+does not: that each latch keeps its state, that each pin label sits on
+its own net, that no gate floats, and that the wells are tied. It is run
+as follows::
+
+   bin/orthocheck lvs_extras FILE.gds...
+   bin/orthocheck -roles TABLE.tcl -cdl FILE.cdl lvs_extras FILE.gds...
+
+Each cell is extracted by the kit's own ``sg13g2.lvs``, included
+unchanged through KLayout's preprocessor in flat mode, and compared with
+its CDL. The kit's deck exits 0 on a mismatch and on a failed netlist
+write, so the deck reads the comparison's result itself and the driver
+requires each cell's results and extracted netlist to exist. The CDL is
+the kit's ``sg13g2_stdcell.cdl`` for kit cells and ``cdl/<cell>.cdl``
+for the project's, or the files given with ``-cdl``. The rules are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - Rule
+     - Finding
+   * - ``LVSX.lvs``
+     - the layout does not match its CDL
+   * - ``LVSX.pin``
+     - the net under a pin label is not the cross-reference partner of
+       the CDL pin of that name, a storage label of the role table is off
+       its partner net, or a label is neither
+   * - ``LVSX.hold``
+     - at some combination of clock levels, a gate-loaded net that is not
+       a port is neither driven nor held
+   * - ``LVSX.feedback``
+     - a named storage node has no keeper path at its hold level, a named
+       node is on no loop, a node on a loop is not named, or a net that is
+       not a port has a single source or drain and no gate
+   * - ``LVSX.float``
+     - a gate net without source or drain that is not a port
+   * - ``LVSX.tap``
+     - an NWell without an ntap, or a device bulk off VDD (pmos) or VSS
+       (nmos)
+   * - ``LVSX.role``
+     - a clock-switched device of a loop that does not follow the loop's
+       own clock pin, or a data pin that reaches no storage node
+
+3.2 Ports and labels
+--------------------
+
+Ports are the pins of the CDL's ``.SUBCKT`` line, read from the file,
+because the kit's simplification drops a pin that reaches no device. A
+pin's layout net is the net under its label and never its
+cross-reference partner, so a CDL pin without a label stops the run with
+exit 2. Magic writes the storage labels ``IQ`` and ``IQN`` of
+``oc_dlatp_1`` to the same text layer as the pins, so a label that the
+role table names as a storage node must sit on the partner of the CDL net
+of that name, and any other label that is no pin is a finding.
+
+With the D and GATE labels swapped, the kit's strict port check fails
+the comparison (``Port mismatch 'D' vs. 'GATE'``), although every net
+and device is paired. The pin rule therefore takes the net pairs that the
+comparison matched even when the whole comparison failed, and reports
+each label on the other pin's net. The rules that need named storage
+nodes or roles are left out when the comparison fails.
+
+3.3 Conduction
+--------------
+
+Every MOS device is on, off or unknown. Rails are fixed, the clock pins
+of the role table take every combination of levels (two for a latch,
+four for two clocks), and every other port is unknown. Inner nets start
+unknown and settle, in a ternary switch-level evaluation, to 1 when a
+path of on devices reaches a terminal at 1 and no possibly-on path
+reaches anything else, and to 0 likewise. Rails and ports are the
+terminals at which a path ends.
+
+A gate-loaded net that is not a port passes ``LVSX.hold`` in a
+combination when a path of on devices reaches a rail or a port, or when
+possibly-on paths reach a terminal at 1 and one at 0. A device whose gate
+follows the clocks is always on or off in a combination, so a keeper
+device switched by the wrong phase never counts as on. A storage node
+needs the second form, or an on path to a rail, at its loop's hold level
+(``LVSX.feedback``).
+
+Storage nodes are found without the table as the nets on a cycle of the
+graph that runs from each device's gate to the nets of its channel
+group, the nets joined through channels up to the rails and ports. Every
+found node must be named and every named node found. For ``LVSX.role``,
+the nets that follow one clock pin alone, with every other input
+unknown, form its chain, and every device of a loop's channel groups
+whose gate changes with the clocks must be switched by the loop's own
+chain. A data pin must reach a storage node through gates and channels.
+
+Kit cells have no role table. Their clock pin is ``CLK``, or else
+``GATE`` or ``GATE_N``, their found nodes are listed, and the conduction
+rules are reported.
+
+3.4 Role table
+--------------
+
+``decks/roles.tcl`` gives each project cell's pin roles (clock, data,
+reset, test, output) and, for each loop, its storage nodes by their CDL
+names, its clock pin and its hold level. A cell it names without a CDL,
+a pin or net the CDL lacks, an unknown role, or a loop without nodes, a
+clock pin of role clock or a hold level of 0 or 1 stops the run with
+exit 2.
+
+3.5 Report and exit status
+--------------------------
+
+The report has the head, findings and exit status of the other decks,
+and lists the storage nodes found in each cell. Each cell runs in a
+KLayout process of its own, two at a time, because the kit's deck takes
+one top cell. The marker databases are kept per cell in
+``build/decks/lvs_extras/``.
+
+3.6 Cases and faults
+--------------------
+
+``tests/cases/lvs_extras/write_cases.py`` draws 17 small cells from
+device lists, one transistor to a column joined by Metal2 net lines,
+with their CDL and the role table ``tests/cases/lvs_extras/roles.tcl``.
+Each rule has a passing case and a failing case that is the smallest
+change of the reference latch. The failing cases include the keeper
+clocked on the wrong phase in layout and CDL, a keeper clocked from a
+second clock pin, a keeperless latch left out of the table, a storage
+label on the other node's net, and two latches with only one held, in
+both orders. A latch held by a NAND with reset, a NOR and pass-gate clock
+gate and a pass-gate flip-flop pass. ``tests/test_lvs_extras.py``
+requires the exact set of rules on every case.
+
+The kit's ``sg13g2_dlhq_1``, ``sg13g2_dlhrq_1``, ``sg13g2_dllrq_1``,
+``sg13g2_lgcp_1``, ``sg13g2_slgcp_1``, ``sg13g2_dfrbpq_1`` and
+``sg13g2_dfrbp_1`` give no finding. In ``sg13g2_dlhq_1`` the deck finds
+``qint`` and ``qint_b``, and a second reading of its CDL in the test
+finds the same pair.
+
+Five planted faults on ``layout/oc_dlatp_1.tcl`` are ``[[fault]]``
+entries of ``signoff/central.toml``: the loop cut on a drain side
+(``LVSX.feedback``) and on a gate side (``LVSX.float``), the D and GATE
+labels swapped (``LVSX.pin``), a floating gate (``LVSX.float``) and the
+ntap removed (``LVSX.tap``).
+
+3.7 Not checked
+---------------
+
+The evaluation cannot settle a net that only its own loop drives from an
+unknown start, such as the bias nets of the kit's ``sg13g2_tiehi`` and
+``sg13g2_tielo``, which ``reports/lvs_extras.txt`` lists under
+``LVSX.hold``. The kit's filler cells have no devices, and the kit's
+comparison fails on them (``LVSX.lvs``). Devices other than MOS, such as
+the antenna diode, carry no channel and are left out. Charge sharing and
+the strength of a keeper against the input stage are not judged.

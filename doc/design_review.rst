@@ -129,7 +129,11 @@ whose part is not built yet names the step that builds it and the row of
      - medium
      - Storage nodes are named in the CDL and found through the LVS
        cross-reference.
-     - Not built yet: LVS-extras step (``plan:deck:lvs_extras``).
+     - ``decks/lvs_extras.lvs`` (``doc/decks.rst``, section 3). The
+       faults ``latch_feedback_cut_drain`` (``LVSX.feedback``, a single
+       drain left on its own net) and ``latch_feedback_cut_gate``
+       (``LVSX.float``) in ``signoff/central.toml``. The case
+       ``lx_feedback_cut_drain`` in ``tests/test_lvs_extras.py``.
    * - R10
      - The pending rule blocks the first release, and CI would build a
        block from cells that do not exist.
@@ -193,7 +197,11 @@ whose part is not built yet names the step that builds it and the row of
        hold, transfer off and the keeper's pull-up and pull-down paths
        on (``doc/decks.rst``, section 3). The swapped keeper is a
        failing case.
-     - Not built yet: ``plan:case:latch_keeper_wrong_phase``.
+     - The case ``lx_keeper_wrong_phase``, with the keeper's clock gates
+       swapped in layout and CDL so that LVS matches, gives ``LVSX.hold``
+       (IQN neither driven nor held at GATE=0) and ``LVSX.feedback``
+       (``tests/test_lvs_extras.py``,
+       ``test_wrong_phase_keeper_floats_in_hold``).
    * - S3
      - Pins that pass the access rule one by one may not be reachable
        together.
@@ -250,8 +258,12 @@ same form as the table above.
      - high
      - Pin nets are taken from their labels, and ``LVSX.pin`` requires
        each to be the partner of the CDL pin of that name.
-     - Not built yet: ``plan:deck:lvs_extras``,
-       ``plan:fault:latch_d_gate_swap``.
+     - The fault ``latch_d_gate_swap`` in ``signoff/central.toml``
+       (``LVSX.pin``). The kit's deck of this kit fails the swap in its
+       strict port check, against the finding's reading, so the pin rule
+       takes the matched net pairs (``doc/decks.rst``, section 3.2). The
+       case ``lx_pin_swap``
+       (``test_swapped_labels_are_found_on_each_others_nets``).
    * - D2
      - Half spacing misses the wide Metal1 rule.
      - A 0.32 um strap and a 0.16 um pin, each 0.09 um from its edge,
@@ -316,15 +328,22 @@ same form as the table above.
      - none given
      - A non-port net with a single source or drain terminal and no
        gate.
-     - Not built yet: ``plan:deck:lvs_extras``.
+     - ``LVSX.feedback`` in ``decks/lib/conduction.rb``. The series
+       stacks of the seven kit latches, gates and flip-flops give no
+       finding (``test_kit_latches_gates_and_flops_hold``), and the cut
+       drain of ``lx_feedback_cut_drain`` does.
    * - K3
      - Without a condition on the clock gates, a keeper and a transfer
        device make a false clocked stage.
      - sg13g2_dlhq_1, and no loop at all in the kit's reset latches.
      - none given
      - A clocked stage needs its clock gates to be an inverter's input
-       and output; own cells are judged by the role table.
-     - Not built yet: ``plan:deck:lvs_extras``.
+       and output; own cells are judged by the role table. Replaced by
+       X1: no stage pattern is matched, and a loop's clock-switched
+       devices must follow its own clock pin alone.
+     - ``test_kit_latches_gates_and_flops_hold``: loops are found in
+       all seven kit cells, the reset latches and flip-flops included,
+       with no finding.
 
 3 Cases of the second reading
 =============================
@@ -732,3 +751,62 @@ second is the pin-access issue of the router's via and is not built yet.
        count of instance pins on no net. The block of 2026-12-23 has no
        such pin: CTS cloned ``oc_clkinv_1`` into 16 instances, each with
        both pins on a net.
+
+8 Review of the LVS extras
+==========================
+
+The plan's review of the LVS extras found the four items below. They
+are built in ``decks/lvs_extras.lvs`` and ``decks/lib/conduction.rb``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Naming the storage nodes does not make reset latches, flip-flops
+       or pass-gate cells judgeable.
+     - A loop-of-two-inverters rule gives false findings on
+       ``sg13g2_dlhrq_1``, ``sg13g2_dfrbpq_1`` and ``sg13g2_slgcp_1``.
+     - high
+     - Conduction on the channel graph at every combination of clock
+       levels.
+     - The passing cases ``lx_nand_reset_latch``,
+       ``lx_nor_pass_clock_gate`` and ``lx_passgate_flop``
+       (``test_case_rules``, ``test_passing_forms_find_their_loops``),
+       and the seven kit cells (``test_kit_latches_gates_and_flops_hold``).
+   * - X2
+     - One clock and one hold level cannot judge the clock mux.
+     - A keeper clocked from a second clock pin passes when an unknown
+       gate counts as on.
+     - medium
+     - Every combination of the clock pins is judged, each loop has its
+       own clock and hold level, and a keeper's clock devices must be on.
+     - ``lx_keeper_second_clock`` gives ``LVSX.role``, ``LVSX.hold`` and
+       ``LVSX.feedback`` at GATE=0 CLK2=1
+       (``test_keeper_on_a_second_clock_is_not_its_own_chain``).
+   * - X3
+     - A latch left out of the role table is never judged.
+     - A second latch without its keeper, drawn in CDL and layout, its
+       nodes not in the table.
+     - medium
+     - Storage nodes are also found without the table, every gate-loaded
+       inner net must be held, and found and named nodes must agree.
+     - ``lx_keeperless_unnamed`` gives ``LVSX.hold`` on IQN2 and
+       ``LVSX.role`` on D2; ``lx_two_first_unheld`` and
+       ``lx_two_second_unheld`` name only the unheld node
+       (``test_two_storage_nodes_in_both_orders``).
+   * - X4
+     - Storage labels are pins in the GDS.
+     - Magic writes ``IQ`` and ``IQN`` like the pins, so the clean latch
+       would fail a pin rule.
+     - medium
+     - Ports come from the CDL's ``.SUBCKT`` line; a storage label must
+       sit on its partner net and is never a port.
+     - ``test_latch_storage_labels_are_no_pin_finding`` on
+       ``oc_dlatp_1``; ``lx_storage_label_wrong`` gives ``LVSX.pin``.

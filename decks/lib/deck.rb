@@ -202,7 +202,7 @@ module Orthocheck
   # --------------------------------------------------------------------
 
   class Results
-    def initialize(deck, path, rdb_path)
+    def initialize(deck, path, rdb_path, script = "decks/#{deck}.drc")
       raise DeckError, 'no results file given' if path.to_s.empty?
       @path = path
       @rdb_path = rdb_path
@@ -211,7 +211,7 @@ module Orthocheck
       @cells = 0
       @rdb = RBA::ReportDatabase.new(deck)
       @rdb.description = "orthocheck #{deck} deck"
-      @rdb.generator = "decks/#{deck}.drc"
+      @rdb.generator = script
       @categories = {}
       @rdb_cells = {}
     end
@@ -234,6 +234,11 @@ module Orthocheck
     # A figure of one pin: legal via positions and platform placements reached
     def pin(cell, name, positions, reached)
       @lines << ['pin', cell, name, positions, reached].join("\t")
+    end
+
+    # A storage node that the LVS-extras deck found
+    def node(cell, name)
+      @lines << ['node', cell, name].join("\t")
     end
 
     def skip(name, path)

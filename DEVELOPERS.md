@@ -6,7 +6,9 @@ A central cell is a row cell of `signoff/central.toml`. The issue that
 draws it also brings it into the central block, in the same change.
 
 1. Add the cell to `CELLS` in the `Makefile`, to `[library] cells` in
-   `signoff/central.toml` and to `OC_CELLS` in `block/central/config.mk`.
+   `signoff/central.toml` and to `OC_CELLS` in `block/central/config.mk`,
+   and give its pin roles and storage loops in `decks/roles.tcl`, so
+   that `make decks` judges it with the LVS-extras deck.
 2. Instantiate it by name in `block/central/central.v`, several times,
    so that the placer puts it beside kit cells and in both row
    orientations. The clock gate gates the `gated` counter's clock; the

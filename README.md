@@ -71,14 +71,16 @@ The decks run in KLayout over every cell of the GDS files given:
 
     bin/orthocheck abutment build/gds/oc_clkinv_1.gds
     bin/orthocheck pin_access build/gds/oc_clkinv_1.gds
+    bin/orthocheck lvs_extras build/gds/oc_dlatp_1.gds
 
 The report lists every cell judged and every finding. The exit status
 is 0 with no finding, 1 with findings and 2 when the deck cannot judge.
-The abutment and pin-access decks are built, and `doc/decks.rst` gives
-their rules. The pin-access deck reads the Metal2 tracks from the kit's
-`sg13g2_tech.lef` and the platform's tracks from
-`$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl`. The LVS extras are a
-row of `signoff/pending`.
+`doc/decks.rst` gives the rules of the three decks. The pin-access deck
+reads the Metal2 tracks from the kit's `sg13g2_tech.lef` and the
+platform's tracks from `$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl`.
+The LVS-extras deck runs the kit's own LVS on each cell against its CDL
+and reads the pin roles and storage loops of the project's cells from
+`decks/roles.tcl`.
 
 ## 5 Tools
 
