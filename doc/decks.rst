@@ -763,7 +763,7 @@ one top cell. The marker databases are kept per cell in
 3.6 Cases and faults
 --------------------
 
-``tests/cases/lvs_extras/write_cases.py`` draws 17 small cells from
+``tests/cases/lvs_extras/write_lvs_cases.py`` draws 17 small cells from
 device lists, one transistor to a column joined by Metal2 net lines,
 with their CDL and the role table ``tests/cases/lvs_extras/roles.tcl``.
 Each rule has a passing case and a failing case that is the smallest

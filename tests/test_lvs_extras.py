@@ -21,9 +21,9 @@ VIEWS = ROOT / "layout" / "views.tcl"
 KIT_CDL = kit_root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
 
 sys.path.insert(0, str(CASES))
-import write_cases  # noqa: E402
+import write_lvs_cases  # noqa: E402
 
-CASE_LIST = write_cases.build_cases()
+CASE_LIST = write_lvs_cases.build_cases()
 FINDING = re.compile(r"^(LVSX\.\S+)\s+(\S+)\s+\((-?[\d.]+) (-?[\d.]+)\) \((-?[\d.]+) (-?[\d.]+)\)\s+(.*)$")
 NODE = re.compile(r"^node\s+(\S+)\s+(.*)$")
 SEQUENTIAL = ["sg13g2_dlhq_1", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1",
@@ -56,7 +56,7 @@ def lvs_extras(tmp_path, *arguments, env=None):
 def case_run(tmp_path_factory):
     work = tmp_path_factory.mktemp("lvs_extras_cases")
     gds = work / "cases.gds"
-    written = subprocess.run([sys.executable, str(CASES / "write_cases.py"), "-o", str(gds)], cwd=ROOT,
+    written = subprocess.run([sys.executable, str(CASES / "write_lvs_cases.py"), "-o", str(gds)], cwd=ROOT,
                              env=environment(work), capture_output=True, text=True, timeout=120)
     assert written.returncode == 0, written.stderr
     result = lvs_extras(work, "-roles", CASES / "roles.tcl", "-cdl", work / "cases.cdl", gds)
@@ -79,7 +79,7 @@ def test_written_record_matches_the_cases(case_run):
 def test_every_rule_has_a_passing_and_a_failing_case():
     passing = [case for case in CASE_LIST if not case.rules]
     assert passing
-    for rule in write_cases.RULES:
+    for rule in write_lvs_cases.RULES:
         assert any(rule in case.rules for case in CASE_LIST), rule
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-#  write_cases.py          LVS-extras cases drawn from device lists
+#  write_lvs_cases.py      LVS-extras cases drawn from device lists
 # ----------------------------------------------------------------------
 
 import argparse
@@ -619,9 +619,9 @@ def main(argv=None):
             raise CaseError(f"{roles} does not match the cases; rewrite it with --write-roles")
         write(cases, output)
     except (CaseError, OSError, RuntimeError) as error:
-        print(f"write_cases: {error}", file=sys.stderr)
+        print(f"write_lvs_cases: {error}", file=sys.stderr)
         return 1
-    print(f"write_cases: {len(cases)} cases in {output}", file=sys.stderr)
+    print(f"write_lvs_cases: {len(cases)} cases in {output}", file=sys.stderr)
     return 0
 
 
