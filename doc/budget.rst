@@ -107,19 +107,19 @@ will need, not run, and stands as a row of ``signoff/pending``.
 3 CI
 ====
 
-``.ci/run`` on a clean clone with an empty HOME took 7 min 31 s (451.3 s)
-on 2 cores (``taskset -c 0,1``) on 2026-12-23, including the Debian
-packages, the Python virtual environment, the unit tests, the build into
-``build/`` with the characterisation of both cells, the decks, the
-central block with its tests (section 5) and ``signoff run
-signoff/central.toml``. The unit tests took 3 min 21 s of it (pytest
-200.9 s, the Tcl tests under a second), past the plan's 3 minutes for
-installs and unit tests before any install is counted. Among them are
-the two decks' second methods and the latch's second benches
-(``tests/test_latch.py``). An earlier run of the same day, before the
-block existed, took 8 min 6 s with 4 min 31 s of unit tests on the same
-machine kind; the difference between the two unit-test times was not
-investigated.
+``.ci/run`` on a clean clone with an empty HOME took 11 min 51 s
+(711.3 s) on 2 cores (``taskset -c 0,1``) on 2026-12-23, including the
+Debian packages, the Python virtual environment, the unit tests, the
+build into ``build/`` with the characterisation of both cells, the three
+decks over the kit's and the project's cells, the central block with its
+tests (section 5) and ``signoff run signoff/central.toml`` with its six
+faults. The unit tests took 4 min 50 s of it (pytest 290.5 s, the Tcl
+tests under a second), past the plan's 3 minutes for installs and unit
+tests before any install is counted. Among them are the decks' second
+methods, the LVS-extras cases and input tests (about 75 s) and the
+latch's second benches (``tests/test_latch.py``). The same day's run
+before the LVS-extras deck took 7 min 31 s with 3 min 21 s of unit
+tests.
 
 The plan's budget lines add to 54 minutes with 6 minutes of margin. The
 characterisation projected in section 2 is about 7 minutes over its line
