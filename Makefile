@@ -60,7 +60,7 @@ lib/%.lib: build/lib/%.lib
 verilog/%.v: lib/typ_1p20V_25C/%.lib verilog/annotate.tcl
 	$(TCLSH) verilog/annotate.tcl $< $@
 
-reports: $(DECKS:%=reports/%.txt) reports/block_pin_access.txt
+reports: $(DECKS:%=reports/%.txt) reports/pin_access_router.txt reports/block_pin_access.txt
 
 reports/%.txt: build/reports/%.txt
 	@mkdir -p $(dir $@)
@@ -119,9 +119,19 @@ build/reports/lvs_extras.txt: decks/lvs_extras.lvs $(DECK_SRC) $(KIT_GDS) $(KIT_
 	  cat $@.body; } > $@
 	rm -f $@.body
 
+# Second method of the pin-access deck: OpenROAD's pin access on every
+# kit cell, set against the deck's report
+build/reports/pin_access_router.txt: build/reports/pin_access.txt tests/cases/pin_access/kit_router.py \
+                                     block/compare_access.py block/make_tracks.tcl $(KIT_LEF)
+	$(PYTHON) tests/cases/pin_access/kit_router.py $< $@.body build/pin_access_router
+	{ echo "# reports/pin_access_router.txt: written by tests/cases/pin_access/kit_router.py (make reports)"; \
+	  cat $@.body; } > $@
+	rm -f $@.body
+
 # A label on Metal1 without its pin shape reads as an inner net's name, so
 # the pins that the pin-access deck judged must be the LEF's signal pins.
-decks: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cdl/%.cdl) $(DECKS:%=build/reports/%.txt)
+decks: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cdl/%.cdl) $(DECKS:%=build/reports/%.txt) \
+       build/reports/pin_access_router.txt
 	@mkdir -p build/decks/cells
 	for deck in $(DECKS); do \
 	    $(ORTHOCHECK) -out build/decks/cells $$deck $(CELLS:%=build/gds/%.gds) > build/decks/cells/$$deck.txt \
@@ -129,6 +139,7 @@ decks: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cdl/%.cdl
 	    cat build/decks/cells/$$deck.txt; \
 	    diff -u reports/$$deck.txt build/reports/$$deck.txt || exit 1; \
 	done
+	diff -u reports/pin_access_router.txt build/reports/pin_access_router.txt
 	for cell in $(CELLS); do \
 	    lef=$$(awk '$$1 == "PIN" && $$2 != "VDD" && $$2 != "VSS" { print $$2 }' build/lef/$$cell.lef | sort | tr '\n' ' '); \
 	    judged=$$(awk -v cell=$$cell '$$1 == "pin" && $$2 == cell { print $$3 }' build/decks/cells/pin_access.txt | sort | tr '\n' ' '); \

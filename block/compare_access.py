@@ -57,9 +57,10 @@ def read_positions(path):
                     raise AccessError(f"{path}: cell {fields[1]} has {residues} track residues; "
                                       "the comparison takes cells of whole pitches")
                 cells[fields[1]] = (width, height)
-            elif fields[0] == "position" and len(fields) == 5:
-                if fields[1] not in cells:
+            elif fields[0] == "position" and len(fields) == 7:
+                if fields[1] not in cells or fields[5] not in ("none", "x", "y", "xy"):
                     raise garbled
+                int(fields[6])
                 point = (int(fields[3]), int(fields[4]))
                 positions.setdefault((fields[1], fields[2]), set()).add(point)
                 count += 1
@@ -183,13 +184,14 @@ def compare(positions, router, pitch):
         deck = positions.get((cell, pin), set())
         on_track = {point for point in points if point[0] % pitch == 0}
         shared = on_track & deck
+        # The router reaches a pin when it has a Via1 point on a track
         if instances == 0:
             verdict = "no net"
-        elif deck and points:
+        elif deck and on_track:
             verdict = "agree"
-        elif not deck and not points:
+        elif not deck and not on_track:
             verdict = "agree, neither reaches"
-        elif points:
+        elif on_track:
             verdict = "router only"
         else:
             verdict = "deck only"

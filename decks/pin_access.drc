@@ -45,6 +45,15 @@ class Via
     @grid        = lef.grid
     @site        = template.nm('site_width')
 
+    # Metal1 rules that the patch must keep
+    @metal1_width      = rules.nm('M1_a')
+    @metal1_space      = rules.nm('M1_b')
+    @metal1_area       = rules.nm2('M1_d')
+    @metal1_wide_space = rules.nm('M1_e')
+    @metal1_wide       = rules.nm('M1_e_w')
+    @metal1_run        = rules.nm('M1_e_cr')
+    @patch_keep        = rules.half('M1_b')
+
     # Two landings on one track that keep Mn_b hold their cuts at least
     # Mn_b plus both end enclosures apart; below V1_b the packing would
     # have to track cuts as well.
@@ -52,10 +61,32 @@ class Via
       raise Orthocheck::DeckError, "Mn_b #{@metal2_space} nm and the Metal2 end enclosure #{@metal2_end} nm " \
                                    "do not keep Via1 #{@via_space} nm apart on one track"
     end
+
+    # Patches of two pins then keep M1_b on their own: on one track the
+    # stacked landings hold the cuts apart, on the next the pitch does.
+    if @metal2_space + 2 * @metal2_end - 2 * @metal1_end < @metal1_space
+      raise Orthocheck::DeckError, "stacked landings leave two Metal1 patches closer than M1_b #{@metal1_space} nm"
+    end
+  end
+
+  # Patch boxes of a cut centred at x, y: end enclosure across, then along
+  def patches(x, y)
+    [[@metal1_end, @metal1_side], [@metal1_side, @metal1_end]].map do |across, along|
+      RBA::Box.new(x - @half - across, y - @half - along, x + @half + across, y + @half + along)
+    end
+  end
+
+  def patch_reach
+    @half + @metal1_end
+  end
+
+  def independent_patches?(pitch)
+    pitch - 2 * patch_reach >= @metal1_space
   end
 
   attr_reader :cut, :half, :metal1_side, :metal1_end, :metal2_end, :width, :length, :metal2_space,
-              :via_space, :edge_keep, :grid, :site
+              :via_space, :edge_keep, :grid, :site, :metal1_width, :metal1_space, :metal1_area,
+              :metal1_wide_space, :metal1_wide, :metal1_run, :patch_keep
 
   # Tracks closer than this meet through their landings or cuts
   def independent?(pitch)
@@ -202,10 +233,14 @@ end
 # ----------------------------------------------------------------------
 
 class Access
-  def initialize(via, box)
+  def initialize(via, box, metal1)
     @via = via
+    @box = box
+    @metal1 = metal1
     @bottom = box.bottom + via.edge_keep
     @top = box.top - via.edge_keep
+    @windows = {}
+    @others = {}
   end
 
   # Via centres on the track whose cut and Metal1 enclosure lie inside the
@@ -220,31 +255,125 @@ class Access
     Span.merge(spans.select { |low, high| low <= high })
   end
 
-  # Legal positions on track x: the count of via centres and the landing
-  # bottoms they allow. With stop, the first legal position ends the scan;
-  # with found, each legal centre's y is added to it.
+  # Legal positions on track x: the count of via centres, the landing
+  # bottoms they allow and the count that needs no Metal1 patch. With
+  # stop, the first legal position ends the scan; with found, each legal
+  # centre's y is added to it.
   def on_track(pin, x, stop = false, found = nil)
-    centres = enclosed(pin, x)
-    return [0, []] if centres.empty?
+    centres = touching(pin, x)
+    return [0, [], 0] if centres.empty?
+    inside = enclosed(pin, x)
 
     near_vias(pin, x).each do |box, need|
       centres = Span.cut(centres, box.bottom - need - @via.half, box.top + need + @via.half, @via)
     end
     walls = near_wires(pin, x)
 
+    # The platform share asks only for one position without a patch
+    if stop
+      inside.each do |low, high|
+        (low..high).step(@via.grid) do |y|
+          next unless centres.any? { |a, b| a <= y && y <= b }
+          return [1, [], 1] unless landing(y, walls).empty?
+        end
+      end
+      return [0, [], 0]
+    end
+
     count = 0
+    plain = 0
     landings = []
     centres.each do |low, high|
       (low..high).step(@via.grid) do |y|
         span = landing(y, walls)
         next if span.empty?
+        bare = inside.any? { |a, b| a <= y && y <= b }
+        kinds = bare ? [] : patch_kinds(pin, x, y)
+        next unless bare || !kinds.empty?
         count += 1
-        found << y if found
+        plain += 1 if bare
+        found << [y, bare ? 'none' : kinds.join, span[0][0]] if found
         landings.concat(span)
-        return [count, landings] if stop
       end
     end
-    [count, Span.merge(landings)]
+    [count, Span.merge(landings), plain]
+  end
+
+  # Centres on track x whose patch, in either orientation, overlaps the
+  # pin's Metal1 and stays inside the row less half of M1_b
+  def touching(pin, x)
+    low = @box.bottom + @via.patch_keep
+    high = @box.top - @via.patch_keep
+    spans = [[@via.metal1_end, @via.metal1_side], [@via.metal1_side, @via.metal1_end]].flat_map do |across, along|
+      half_x = @via.half + across
+      half_y = @via.half + along
+      strip = pin.metal1 & RBA::Region.new(RBA::Box.new(x - half_x, low, x + half_x, high))
+      strip.each.map do |polygon|
+        bbox = polygon.bbox
+        next nil if bbox.width.zero? || bbox.height.zero?
+        first = [bbox.bottom - half_y + 1, low + half_y].max
+        last = [bbox.top + half_y - 1, high - half_y].min
+        [@via.snap_up(first), @via.snap_down(last)]
+      end.compact
+    end
+    Span.merge(spans.select { |a, b| a <= b })
+  end
+
+  # Patch orientations that hold: x when the end enclosure lies across
+  # the track, y when along it. A patch that adds Metal1 must leave the
+  # merged Metal1 of the cell clean under M1.a, M1.b, M1.e and M1.d
+  # wherever the patch changed it.
+  def patch_kinds(pin, x, y)
+    # The column keeps the rails whole, which reach past the boundary and
+    # are wide lines under M1.e
+    margin = @via.metal1_run + @via.metal1_wide
+    column = (@windows[x] ||= @metal1 & RBA::Region.new(RBA::Box.new(x - 2 * margin, @box.bottom - 2 * margin,
+                                                                       x + 2 * margin, @box.top + 2 * margin)))
+    others = (@others[[pin.name, x]] ||= column - pin.metal1)
+    @via.patches(x, y).zip(%w[x y]).select do |patch, _|
+      next false if patch.bottom < @box.bottom + @via.patch_keep || patch.top > @box.top - @via.patch_keep
+      shape = RBA::Region.new(patch)
+      next false if (pin.metal1 & shape).is_empty?
+
+      # A patch on or against another net's Metal1 shorts the two nets
+      next false unless others.interacting(shape).is_empty?
+
+      # Metal1 beyond the run of M1.e from the patch cannot change a marker on it
+      window = column & RBA::Region.new(patch.enlarged(margin, margin))
+      clean?((window + shape).merged, patch)
+    end.map(&:last)
+  end
+
+  def clean?(merged, patch)
+    return false if on_patch?(merged.width_check(@via.metal1_width), patch)
+    return false if on_patch?(merged.space_check(@via.metal1_space), patch)
+    half = @via.metal1_wide / 2
+    wide = merged.sized(-half).sized(half)
+    unless wide.is_empty?
+      run = merged.separation_check(wide, @via.metal1_wide_space, false, RBA::Region::Euclidian, nil,
+                                    @via.metal1_run + 1, nil)
+      return false if on_patch?(run, patch)
+    end
+    merged.interacting(RBA::Region.new(patch)).each.all? { |polygon| polygon.area >= @via.metal1_area }
+  end
+
+  # A marker that the patch caused has an edge along the patch's outline
+  def on_patch?(pairs, patch)
+    pairs.each.any? { |pair| along?(pair.first, patch) || along?(pair.second, patch) }
+  end
+
+  def along?(edge, box)
+    if edge.p1.x == edge.p2.x
+      return false unless edge.p1.x == box.left || edge.p1.x == box.right
+      low, high = [edge.p1.y, edge.p2.y].minmax
+      [high, box.top].min > [low, box.bottom].max
+    elsif edge.p1.y == edge.p2.y
+      return false unless edge.p1.y == box.bottom || edge.p1.y == box.top
+      low, high = [edge.p1.x, edge.p2.x].minmax
+      [high, box.right].min > [low, box.left].max
+    else
+      false
+    end
   end
 
   private
@@ -398,8 +527,9 @@ end
 # ----------------------------------------------------------------------
 
 # Each legal cut centre of each signal pin at the placement whose left
-# edge sits on a track, in nm from the cell's lower left corner. The
-# block's pin-access comparison reads this file.
+# edge sits on a track, in nm from the cell's lower left corner, with the
+# patch orientations that hold (none without a patch) and the lowest
+# legal landing bottom. The block's pin-access comparison reads this file.
 class Positions
   def initialize(path)
     @path = path
@@ -411,9 +541,9 @@ class Positions
     @lines << ['cell', name, box.width, box.height, residues].join("\t")
   end
 
-  def position(cell, pin, x, y)
+  def position(cell, pin, x, y, patch, landing)
     @count += 1
-    @lines << ['position', cell, pin, x, y].join("\t")
+    @lines << ['position', cell, pin, x, y, patch, landing].join("\t")
   end
 
   # Written last, so that a run that broke off has no end line
@@ -439,7 +569,7 @@ class PinAccess
 
   def check(cell)
     box = cell.box
-    access = Access.new(@via, box)
+    access = Access.new(@via, box, cell.region(METAL1))
     pins = Pins.read(cell)
     return if pins.empty?
 
@@ -455,13 +585,16 @@ class PinAccess
       counts = {}
       pins.each do |pin|
         choices[pin.name] = {}
-        counts[pin.name] = 0
+        counts[pin.name] = [0, 0]
         reach(pin, residue, @track.pitch).each do |x|
           found = @positions && index.zero? ? [] : nil
-          count, landings = access.on_track(pin, x, false, found)
-          found&.each { |y| @positions.position(cell.name, pin.name, x - box.left, y - box.bottom) }
+          count, landings, plain = access.on_track(pin, x, false, found)
+          found&.each do |y, patch, landing|
+            @positions.position(cell.name, pin.name, x - box.left, y - box.bottom, patch, landing - box.bottom)
+          end
           next if count.zero?
-          counts[pin.name] += count
+          counts[pin.name][0] += count
+          counts[pin.name][1] += plain
           choices[pin.name][x] = landings
         end
         if choices[pin.name].empty?
@@ -473,13 +606,14 @@ class PinAccess
       together(cell, pins, choices, where)
     end
 
-    # Platform grid: the share of placements that reach each pin
+    # Platform grid: the share of placements that reach each pin without
+    # a patch, a figure that the patch search would cost ten times over
     shares = Grid.residues(@platform, @via.site, box, false)
     pins.each do |pin|
       reached = shares.count do |residue|
         reach(pin, residue, @platform.pitch).any? { |x| access.on_track(pin, x, true)[0] > 0 }
       end
-      @results.pin(cell.name, pin.name, figures[pin.name], reached)
+      @results.pin(cell.name, pin.name, figures[pin.name][0], figures[pin.name][1], reached)
     end
   end
 
@@ -489,11 +623,11 @@ class PinAccess
     placements.select { |_, values| values.include?(residue) }.keys.join(' and ')
   end
 
-  # Tracks close enough to the pin's Metal1 to hold a cut inside it
+  # Tracks close enough to the pin's Metal1 for a patch to meet it
   def reach(pin, residue, pitch)
     return [] if pin.metal1.is_empty?
     bbox = pin.metal1.bbox
-    Grid.tracks(residue, pitch, bbox.left + @via.half, bbox.right - @via.half)
+    Grid.tracks(residue, pitch, bbox.left - @via.patch_reach + 1, bbox.right + @via.patch_reach - 1)
   end
 
   def together(cell, pins, choices, where)

@@ -238,7 +238,23 @@ the commands below, and the table gives the range and the peak memory::
      - no finding, exit 0
 
 With the other two decks, the decks over the kit's 84 cells take about
-2 min 20 s of the plan's 4 minutes. The deck's tests
+3 min of the plan's 4 minutes.
+
+The pin-access deck with the router's via took 41.8 s over the kit's 84
+cells in one run on 2026-12-23 (``time bin/orthocheck pin_access`` on the
+kit's GDS, not pinned, with other jobs on other cores), against 2.2 to
+2.6 s for the first version in the table above, because every position
+that needs a patch runs the kit's Metal1 checks on its surroundings. With
+the patch search also on the platform grid it took 96 s. Its second
+methods were each run once on 2026-12-23: the comparison with OpenROAD's
+pin access (``tests/cases/pin_access/kit_router.py``, 78 kit cells at 16
+placements each) took 180.3 s on ``taskset -c 0,1``, the patch cases
+through the kit's ``run_drc.py`` (``kit_patches.py``) 45.6 s, and the
+drawing of the deck's positions on the one pin that the router reaches
+on no track through ``run_drc.py`` (``kit_deck_positions.py``) 1 min
+39 s on ``taskset -c 0,1``, most of it the kit runner's start. ``make
+decks`` runs the router comparison, and the unit tests run the patch
+cases and a small router run. The deck's tests
 (``tests/test_lvs_extras.py``, 52 tests with about 30 single-cell runs)
 took 73 s in the session's own run and add to the unit tests that are
 already over their line.

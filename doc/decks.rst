@@ -349,11 +349,23 @@ distinct set, so a cell whose width is not a whole number of pitches is
 judged on both.
 
 A via position is a cut centred on a track at any y on the LEF's
-manufacturing grid (5 nm). It is legal when the following hold.
+manufacturing grid (5 nm). The deck judges the via that a router drops:
+the cut with the Metal1 patch that the LEF's ``via1Array`` rule generates
+around it, the end enclosure on one pair of opposite sides and the side
+enclosure on the other, in either orientation (0.29 by 0.21 um or 0.21
+by 0.29 um). The patch may reach past the pin. A position is legal when
+the following hold.
 
-- The cut and its Metal1 enclosure lie inside the Metal1 of the pin's
-  own net. One pair of opposite sides takes the end enclosure and the
-  other pair the side enclosure, as the kit's ``V1.c1`` allows.
+- The patch overlaps the Metal1 of the pin's own net and stays inside the
+  row less half of ``M1_b`` at the top and bottom.
+- The cell's Metal1 with the patch added has no ``M1.a`` (width), no
+  ``M1.b`` (space or notch, over every net, the pin's own included), no
+  ``M1.e`` (0.22 um to a line wider than 0.30 um over a parallel run of
+  more than 1.0 um) marker along the patch's outline, and the merged
+  shape meets ``M1.d``. The checks are the kit's own, run on the Metal1
+  within 1.3 um of the patch. A marker with no edge on the patch's
+  outline was there before the patch and is the cell's own, which the
+  kit's DRC judges.
 - A Metal2 landing of the track's width holds the cut with the Metal2
   end enclosure and meets the Metal2 minimum area. It is placed anywhere
   along the track that holds the cut, and it stays inside the row less
@@ -399,6 +411,11 @@ LEF alone.
      - ``Mn_b`` / 2
      - 0.105 um
 
+A position at which the pin's own Metal1 already holds the cut with its
+enclosure needs no patch and no Metal1 check. The count of such positions
+is kept beside the count of all legal positions, as the stricter figure
+that the deck's first version judged.
+
 A pin with no legal position on any track is a ``PIN.access`` finding.
 When the normal and mirrored placements see different tracks, the message
 names the track residue and the placement that failed.
@@ -415,7 +432,10 @@ deck refuses a pitch at which that fails. On one track the landings stack
 in some order, and each is placed as low as its own positions and the
 landing below allow. Two landings ``Mn_b`` apart keep their cuts ``Mn_b``
 plus both end enclosures (0.31 um) apart, which meets ``V1_b``, and the
-deck refuses rule values for which it would not.
+deck refuses rule values for which it would not. The patches of two pins
+therefore keep ``M1_b`` on their own: 0.21 um on one track, where the
+cuts are 0.31 um apart, and 0.19 um on neighbouring tracks, and the deck
+refuses rule values for which the first would fail.
 
 The search assigns pins to tracks, the pins with the fewest tracks first,
 and tries every order of the pins that share a track. Each assignment and
@@ -428,13 +448,14 @@ and spans their pin shapes. Pins without any legal position are left out
 of this search, because ``PIN.access`` already reports them.
 
 Two pads of the via's own Metal1 size (0.29 um wide, 0.21 um high),
-0.18 um apart under one track, each have exactly one position, and their
-cuts end 0.20 um apart, where ``V1_b`` needs 0.22 um. This is the failing
-case of design review S3 (``pa_stacked``). The same pads one track apart
-pass (``pa_stacked_apart``). Square 0.29 um pads 0.18 um apart, as S3
-describes them, pass both rules (``pa_square_pads``). Each cut can move
-0.04 um away from the other pad, and the landings then extend away from
-each other, so they end 0.26 um apart.
+0.18 um apart under one track, each have exactly one position without a
+patch, and those cuts end 0.20 um apart, where ``V1_b`` needs 0.22 um.
+This was the failing case of design review S3 (``pa_stacked``). With the
+router's via, a patch lets each cut move away from the other pad, so the
+pads now pass together: a change of rule, recorded in the design review.
+The same pads one track apart pass (``pa_stacked_apart``). Square 0.29 um
+pads 0.18 um apart, as S3 describes them, pass both rules
+(``pa_square_pads``).
 
 2.3 Pins and nets
 -----------------
@@ -463,16 +484,20 @@ The report has the head, exit status and marker database
 (``build/decks/pin_access.lyrdb``) of the abutment deck (section 1.5),
 with two more lines in the head that name the track files. After the
 findings, a table gives for each cell and pin the number of legal via
-positions on the LEF grid, and marks a pin with exactly one, where a
-router has no second choice. The table also gives, as a figure and not a
-finding, the share of the placements on the ihp-sg13g2 platform's own
-Metal2 grid at which the pin has a legal position (design review R8). The
+positions on the LEF grid, the share of platform placements described
+below, and the number of positions that need no patch, and marks a pin
+with exactly one position, where a router has no second choice. The share
+is a figure and not a finding: the share of the placements on the
+ihp-sg13g2 platform's own Metal2 grid at which the pin has a legal
+position without a patch (design review R8). The patch search there more
+than doubled the deck's time over the kit's cells (96 s against 42 s on
+2026-12-23), so the figure keeps the stricter model. The
 platform grid is read from ``$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl``
 (pitch 0.42 um, offset 0). A 0.48 um site on that grid has seven
 placements, with the tracks at 0, 0.06, ... 0.36 um from the cell's left
 edge. The line below is an example::
 
-   pin   oc_clkinv_1   A            23  1/7
+   pin   oc_clkinv_1   A            83  1/7     23
 
 Besides the causes of section 1.5, exit 2 covers a missing or garbled
 LEF or platform file, a Metal2 layer that is not vertical or lacks a
@@ -487,7 +512,8 @@ committed ``reports/pin_access.txt``.
 -----------
 
 The table below gives the results of the run that wrote
-``reports/pin_access.txt`` on 2026-12-22.
+``reports/pin_access.txt`` on 2026-12-23 and of the same deck on the
+project's cells.
 
 .. list-table::
    :header-rows: 1
@@ -498,27 +524,31 @@ The table below gives the results of the run that wrote
      - ``PIN.together``
      - One position only
      - Reached at all 7 platform placements
-   * - oc_clkinv_1
-     - 2
+   * - oc_clkinv_1 and oc_dlatp_1
+     - 5
      - 0
      - 0
      - 0
-     - 0 (A and Y each at 1 of 7)
+     - 0
    * - the kit's 84 cells
      - 282
-     - 15
+     - 4
      - 0
      - 0
      - 60
 
-The kit's 15 findings are pins whose Metal1 holds no cut with its
-enclosures over a 0.48 um track. Pin A of ``sg13g2_nand4_1`` is one of
-them. Its widest part (x 1.965 to 2.240 um) lies between the tracks at
-1.92 and 2.40 um, and the 0.24 um square that the 1.92 um track crosses
-is too small for the cut and its enclosures. Design review R8
-gives 52 of 255 kit pins at all seven placements. The deck counts 282
-labelled signal pins and 60 of them at all seven. The earlier figure
-was not made by this deck and the run behind it is not known.
+Pin A of ``oc_clkinv_1`` has 83 positions, 23 of them without a patch,
+and pin D of ``oc_dlatp_1`` 37, 15 without. The first version of the
+deck, which demanded the pin's own Metal1 to hold the cut, gave 15
+``PIN.access`` findings on the kit. Ten of them were pins that OpenROAD
+reaches with an on-track Via1, such as pins A and B of
+``sg13g2_nand4_1``, whose 0.24 um square pads lie on a track. The four
+left are ``sg13g2_a221oi_1`` A2, ``sg13g2_dlhrq_1`` GATE and RESET_B and
+``sg13g2_sdfbbp_1`` SCE, which the router reaches only off the tracks
+(section 2.7). Design review R8 gives 52 of 255 kit pins at all seven
+placements. The deck counts 282 labelled signal pins and 60 of them at
+all seven. The earlier figure was not made by this deck and the run
+behind it is not known.
 
 2.6 Cases
 ---------
@@ -555,25 +585,65 @@ table below lists. Every case has its rails labelled VDD and VSS.
      - another net's Via1 ``V1_b`` beside the cut
      - 5 nm closer
 
+These cases judge the positions without a patch, whose count the case
+claims. Past each of the first three limits a patch still reaches the
+pin, and past the Via1 limit the cut moves away from the other net's
+via, so only the area and neighbour cases give ``PIN.access``.
+
 The other cases are the S3 pads of section 2.2, the stacked pads with a
 third pin on its own track, whose name comes first in one case and last
-in the other and which the finding must leave out, a pin over two tracks
-that must leave the shared track to a pin that has only that one, two
-pins with 103 and 17 positions drawn in both orders, a pin with its own Via1 and Metal2,
-which are no obstacle, and a cell 2.5 sites wide whose pin meets a track
-only in the normal placement. The hand count of ``oc_clkinv_1`` pin A
-(23 positions, 1 of 7 platform placements) is worked out in the test.
-Every case and the kit's cells are also mirrored about their own centre,
-and the report must not change, except for the 2.5-site cell, whose
-finding moves to the normal placement. The tests also cover the choice
-limit at and one below the count the S3 pads need (8), a track pitch at
-and past the point where neighbouring tracks meet, ``V1_b`` at and past
-the stacking bound, a pin without a label, a label on no Metal1, an inner
-net's label on Metal1 (judged, and no pin), missing and garbled inputs, a
-kit named ``nokit`` and garbled results.
+in the other, a pin over two tracks that must leave the shared track to a
+pin that has only that one, two pins with 103 and 17 positions without a
+patch drawn in both orders, a pin with its own Via1 and Metal2, which are
+no obstacle, and a cell 2.5 sites wide whose mirrored placement reaches
+its pad only by a patch. The hand count of ``oc_clkinv_1`` pin A (83
+positions, 23 without a patch, 1 of 7 platform placements) is worked out
+in the test. Every case and the kit's cells are also mirrored about their
+own centre, and the report must not change. The tests also cover the
+choice limit at and one below the count the S3 pads need (4), a track
+pitch at and past the point where neighbouring tracks meet, ``V1_b`` at
+and past the stacking bound, a pin without a label, a label on no
+Metal1, an inner net's label on Metal1 (judged, and no pin), missing and
+garbled inputs, a kit named ``nokit`` and garbled results.
 
-2.7 Second method
------------------
+``tests/cases/pin_access/write_patch_cases.py`` writes the cases of the
+patch, each at its limit and 5 nm past it, with a hand count of every
+pin's positions track by track in its record
+(``tests/test_pin_access_patch.py``). The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Limit
+     - Past the limit
+   * - ``patch_notch_at``, ``patch_notch_past``
+     - a patch that leaves exactly ``M1_b`` to its own pin's arm
+     - 5 nm less, a notch (``M1.b``)
+   * - ``patch_neck_at``, ``patch_neck_past``
+     - a patch joined to the pin by exactly ``M1_a``
+     - 5 nm less, a neck (``M1.a``)
+   * - ``patch_pad_near_at``, ``patch_pad_near_past``
+     - a 0.24 um pad on a track with another net ``M1_b`` from where the
+       patch must go
+     - 5 nm closer, ``PIN.access``
+   * - ``patch_wide_at``, ``patch_wide_past``
+     - a patch ``M1_e`` from a wide line over a run of more than 1.0 um
+     - 5 nm closer (``M1.e``)
+   * - ``patch_together_at``, ``patch_together_past``
+     - two pads of different nets on one track whose landings come
+       0.210 um apart at best
+     - 0.205 um, ``PIN.together``
+
+A lone 0.24 um pad on a track passes with 62 positions, all with a patch
+(``patch_pad``). Two more cases came from this set. A patch that overlaps or touches
+another net's Metal1 merges with it into a shape that meets every
+spacing rule, so the deck refuses such a patch as a short
+(``patch_short``). The rails reach 0.22 um past the boundary and are wide
+lines, so the deck keeps them whole for ``M1.e`` (``patch_rail``).
+
+2.7 Second methods
+------------------
 
 Each limit case, the S3 pads and the square pads carry in their record a
 via and landing drawn where the case puts them: at the lowest legal
@@ -594,6 +664,34 @@ apart and the square pads had no watched marker, and the 0.72 um landing
 in its slot met ``M2.d`` exactly. The kit also marks ``M1.d`` on the
 small pads and ``V1.c1`` and ``M2.c1`` on the bare via of the via cases,
 which no rule of this deck judges.
+
+``tests/cases/pin_access/kit_patches.py`` draws the via, the Metal1
+patch and the landing of each patch case the same way and runs
+``run_drc.py`` over them, and over the bare cells of the failing cases,
+whose watched rules must stay silent. On 2026-12-23 all 13 cases behaved
+as claimed: the notch case fired ``M1.b``, the neck case ``M1.a``, the
+near pad ``M1.b``, the wide case ``M1.e`` and the together case ``M2.b``.
+
+Against the router, ``tests/cases/pin_access/kit_router.py`` places every
+kit cell with signal pins in both row orientations, each pin on a net of
+its own, at the eight row offsets that the 3.78 um row takes against the
+0.48 um Metal1 tracks, runs OpenROAD's ``pin_access`` with the tracks of
+``block/make_tracks.tcl``, takes the union of each pin's access points in
+the cell's frame, and sets the Via1 points on a Metal2 track against the
+deck's verdict (``reports/pin_access_router.txt``). A pin agrees when
+the deck passes it and the router has an on-track point, or neither. In
+the run of 2026-12-23, 281 of the 282 pins that the deck judges agree.
+The one left, ``sg13g2_sdfbbp_1`` SCD, the deck passes and the router
+reaches only off the tracks. The router stops once it has enough points,
+so its count is a sample and only whether it is zero is compared. Pin D
+of ``sg13g2_sdfbbp_1`` is on Metal2 and is listed apart.
+
+For each pin that the deck passes and the router reaches on no track,
+``tests/cases/pin_access/kit_deck_positions.py`` draws the deck's first
+position on each track, with its patch and landing, into a copy of the
+cell and runs ``run_drc.py`` over them. A marker of a Metal1, Via1 or
+Metal2 rule near the drawn via, which the bare cell does not have, is a
+deck error and a row of ``tests/misses.txt``.
 
 2.8 Against the router in the block
 -----------------------------------
@@ -616,19 +714,21 @@ router's on-track points and the router's on-track points that are not
 deck positions.
 
 In the run of 2026-12-23 (``make block``) all 10 pins by orientation of
-``oc_clkinv_1`` and ``oc_dlatp_1`` agree. The router also takes points
-that the deck does not, in two ways. Its points off the tracks (at 0.44
+``oc_clkinv_1`` and ``oc_dlatp_1`` agree, and every on-track point of the
+router is a deck position. The router's points off the tracks (at 0.44
 and 0.52 um for pin A of ``oc_clkinv_1``) jog the Metal2, which the deck
-never does. Its on-track points just outside the deck's range, such as 1.56
-and 1.80 um on pin A (deck 1.585 to 1.695 um) and 0.60 and 3.12 um on
-pin Y (deck 0.695 to 3.085 um), place a via whose own Metal1 enclosure
-reaches past the pin's Metal1. That is the router's via that the deck
-does not model yet (``plan:deck:pin_access_router_via``).
-``tests/block/test_block.py`` checks pin A of ``oc_clkinv_1`` against a
-hand count and requires agreement on every pin.
+never does. Before the deck modelled the patch, the router's on-track
+points at 1.56 and 1.80 um on pin A and at 0.60 and 3.12 um on pin Y lay
+outside the deck's positions. ``tests/block/test_block.py`` checks pin A
+of ``oc_clkinv_1`` against a hand count (83 positions, 1.435 to 1.845 um)
+and requires agreement on every pin.
 
 2.9 Not checked
 ---------------
+
+The platform share counts positions without a patch (section 2.4).
+Metal1 of the pin's net that joins the pin only through Via1 and Metal2
+counts as another net's for the patch, so a patch against it is refused.
 
 The deck places only the landing. The router's wire along the track, and
 the track that a Metal2 pin such as D of ``sg13g2_sdfbbp_1`` takes, can

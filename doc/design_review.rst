@@ -213,14 +213,15 @@ whose part is not built yet names the step that builds it and the row of
        Via1 and Metal2 spacing and Metal2 minimum area met between nets
        (``doc/decks.rst``, section 2.2). The stacked pins are a failing
        case.
-     - ``PIN.together``. ``tests/test_pin_access.py``:
-       ``test_stacked_pads_pass_one_by_one_and_fail_together`` and
-       ``test_stacked_pads_one_track_apart_pass_both``. The failing pads
-       are 0.29 um wide and 0.21 um high. Square 0.29 um pads pass
-       together, because each cut can move 0.04 um away from the other
-       (``test_square_pads_pass_together``). The kit's DRC fires
-       ``V1.b`` and ``M2.b`` on the failing pads' only vias and passes the
-       square pads' (``tests/test_pin_access_kit.py``).
+     - ``PIN.together``. Under the router's via of section 7 the S3 pads
+       pass, a change of rule (``test_stacked_pads_pass_together_with_patches``);
+       the failing case of the rule is now ``patch_together_past``
+       (``tests/test_pin_access_patch.py``), whose landings come 0.205 um
+       apart and fire ``M2.b`` in the kit's DRC. The S3 pads are 0.29 um
+       wide and 0.21 um high; the kit's DRC fires ``V1.b`` and ``M2.b`` on
+       their only vias without a patch (``tests/test_pin_access_kit.py``).
+       ``test_stacked_pads_one_track_apart_pass_both`` and
+       ``test_square_pads_pass_together``.
    * - S4
      - The first release would be cut while ``signoff/pending`` holds
        rows.
@@ -701,8 +702,11 @@ Their findings and what was done are listed below.
 The plan's section 7 review covered two changes: the central block is
 built as soon as its first cells exist and grows with them, and the
 pin-access deck models the via that a router places, with its own
-Metal1. Its findings are listed below. The first change is built; the
-second is the pin-access issue of the router's via and is not built yet.
+Metal1. Its findings are listed below. Both changes are built. The
+second changed the deck's rule: the S3 pads, which failed
+``PIN.together`` under the first rule, now pass, because a patch lets
+each cut move away from the other pad; the count without a patch keeps
+the first rule as a figure.
 
 .. list-table::
    :header-rows: 1
@@ -723,7 +727,13 @@ second is the pin-access issue of the router's via and is not built yet.
      - high
      - The cell's Metal1 with the patch added must meet ``M1.b`` as space
        and notch over every net, ``M1.a``, ``M1.e`` and ``M1.d``.
-     - Not built yet: ``plan:deck:pin_access_router_via``.
+     - ``decks/pin_access.drc`` checks the merged Metal1 with the kit's
+       own ``M1.a``, ``M1.b``, ``M1.e`` and ``M1.d`` and refuses a patch on
+       another net. ``tests/test_pin_access_patch.py``: the notch, neck,
+       near-pad, wide-line and together cases at and past each limit, each
+       drawn with its via and patch through the kit's ``run_drc.py``
+       (``tests/cases/pin_access/kit_patches.py``). ``sg13g2_a221oi_1`` A2
+       has no legal position (``reports/pin_access.txt``).
    * - G2
      - The router comparison cannot catch a lenient deck, and depends on
        the row's offset.
@@ -734,9 +744,14 @@ second is the pin-access issue of the router's via and is not built yet.
      - The router runs at every row offset in both orientations and the
        union is taken; deck positions on pins the router reaches on no
        track go through the kit's DRC.
-     - Not built yet: ``plan:deck:pin_access_router_via``. The block's
-       comparison already takes the union over the row offsets and
-       orientations that the block holds.
+     - ``tests/cases/pin_access/kit_router.py`` and
+       ``reports/pin_access_router.txt``: 281 of 282 kit pins agree;
+       ``tests/test_pin_access_router.py`` checks ``sg13g2_sdfbbp_1`` CLK
+       by hand (on-track at 2 of 8 offsets, 2 deck positions). The deck
+       positions of the one pin that the router reaches on no track,
+       ``sg13g2_sdfbbp_1`` SCD, go through the kit's DRC
+       (``tests/cases/pin_access/kit_deck_positions.py``,
+       ``tests/test_pin_access_drawn.py``).
    * - G3
      - A pin on no net has no router access point.
      - Clock-tree synthesis added an ``oc_clkinv_1`` as a dummy load

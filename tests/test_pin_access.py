@@ -26,7 +26,7 @@ from decktools import (assert_cannot_judge, boundary_cell, environment, fake_kla
 
 FINDING = re.compile(r"^(PIN\.\S+)\s+(\S+)\s+\((-?[\d.]+) (-?[\d.]+)\) \((-?[\d.]+) (-?[\d.]+)\)\s+(.*)$")
 HEAD = re.compile(r"^(cell|rule)\s+(\S+)\s+(\d+)$")
-PIN = re.compile(r"^pin\s+(\S+)\s+(\S+)\s+(\d+)\s+(\d+)/(\d+)(  one position only)?$")
+PIN = re.compile(r"^pin\s+(\S+)\s+(\S+)\s+(\d+)\s+(\d+)/(\d+)\s+(\d+)(  one position only)?$")
 PINS = re.compile(r"^pins  (\d+) signal pins?, (\d+) with one legal position, (\d+) reached at all (\d+) platform placements$")
 
 TECH_LEF = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
@@ -51,7 +51,8 @@ def parse(report):
         match = PIN.match(line)
         if match:
             pins[(match.group(1), match.group(2))] = (int(match.group(3)), int(match.group(4)),
-                                                      int(match.group(5)), bool(match.group(6)))
+                                                      int(match.group(5)), bool(match.group(7)),
+                                                      int(match.group(6)))
             continue
         match = PINS.match(line)
         if match:
@@ -122,17 +123,21 @@ def test_case_findings(case, case_run):
     assert case_run["head"]["cell"][case.name] == len(case.expected)
 
 
+# The counts are of positions without a patch; patches only add
 @pytest.mark.parametrize("case", CASE_LIST, ids=lambda case: case.name)
 def test_case_counts(case, case_run):
     for pin, count in case.counts.items():
-        positions, _, _, single = case_run["pins"][(case.name, pin)]
-        assert positions == count, pin
-        assert single == (count == 1), pin
+        positions, _, _, single, plain = case_run["pins"][(case.name, pin)]
+        assert plain == count, pin
+        assert positions >= plain, pin
+        assert single == (positions == 1), pin
 
 
-def test_every_rule_has_a_passing_and_a_failing_case(case_run):
+# PIN.together fails on the patch cases (tests/test_pin_access_patch.py)
+def test_every_rule_has_a_passing_case_and_access_a_failing_one(case_run):
     failing = {rule for case in CASE_LIST for rule, _ in case.expected}
-    assert failing == set(case_run["head"]["rule"]) == {"PIN.access", "PIN.together"}
+    assert failing == {"PIN.access"}
+    assert set(case_run["head"]["rule"]) == {"PIN.access", "PIN.together"}
     assert any(not case.expected and len(case.counts) > 1 for case in CASE_LIST)
 
 
@@ -148,18 +153,20 @@ def test_limit_cases_come_in_pairs():
 #  Pads reachable one by one (design review S3)
 # ----------------------------------------------------------------------
 
-def test_stacked_pads_pass_one_by_one_and_fail_together(case_run):
-    findings = case_run["findings"]["pa_stacked"]
-    assert [rule for rule, _, _ in findings] == ["PIN.together"]
-    (_, box, message), = findings
-    assert named_pins(message) == ["A", "B"]
-    assert box == [335, 1500, 625, 2100]
+# Without patches each pad has its one position and the two block each
+# other. A patch lets each cut move away from the other pad, so the case
+# now passes: a change of rule, not a miss.
+def test_stacked_pads_pass_together_with_patches(case_run):
+    assert case_run["head"]["cell"]["pa_stacked"] == 0
+    for pin in ("A", "B"):
+        positions, _, _, _, plain = case_run["pins"][("pa_stacked", pin)]
+        assert plain == 1 and positions > 1
 
 
 def test_stacked_pads_one_track_apart_pass_both(case_run):
     assert case_run["head"]["cell"]["pa_stacked_apart"] == 0
-    assert case_run["pins"][("pa_stacked_apart", "A")][0] == 1
-    assert case_run["pins"][("pa_stacked_apart", "B")][0] == 1
+    assert case_run["pins"][("pa_stacked_apart", "A")][4] == 1
+    assert case_run["pins"][("pa_stacked_apart", "B")][4] == 1
 
 
 # Square 0.29 um pads leave each cut 0.04 um of travel away from the
@@ -174,8 +181,8 @@ def test_square_pads_pass_together(case_run):
 
 @pytest.mark.parametrize("name", ["pa_unequal_first", "pa_unequal_second"])
 def test_unequal_counts_in_both_orders(name, case_run):
-    assert case_run["pins"][(name, "A")][0] == 103
-    assert case_run["pins"][(name, "B")][0] == 17
+    assert case_run["pins"][(name, "A")][4] == 103
+    assert case_run["pins"][(name, "B")][4] == 17
 
 
 def test_supplies_are_not_signal_pins(case_run):
@@ -197,18 +204,17 @@ def stacked_only(tmp_path, case_run):
     return path
 
 
-# The stacked pads take 8 choices: A on its track and its one order (2),
-# B on the same track and both orders (3), then the smallest conflict
-# tries B alone (2) and A alone, whose stack is known (1).
+# The stacked pads take 4 choices: A on its track and its one order (2),
+# then B on the same track and the first order, which fits (2).
 def test_search_at_its_limit_judges(tmp_path, case_run):
-    result = orthocheck(tmp_path, "-limit", 8, "pin_access", stacked_only(tmp_path, case_run))
-    assert result.returncode == 1, result.stderr
-    assert parse(result.stdout)[1]["rule"]["PIN.together"] == 1
+    result = orthocheck(tmp_path, "-limit", 4, "pin_access", stacked_only(tmp_path, case_run))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert parse(result.stdout)[1]["rule"]["PIN.together"] == 0
 
 
 def test_search_past_its_limit_cannot_judge(tmp_path, case_run):
-    result = orthocheck(tmp_path, "-limit", 7, "pin_access", stacked_only(tmp_path, case_run))
-    assert_cannot_judge(result, "pa_stacked", "limit of 7 choices")
+    result = orthocheck(tmp_path, "-limit", 3, "pin_access", stacked_only(tmp_path, case_run))
+    assert_cannot_judge(result, "pa_stacked", "limit of 3 choices")
 
 
 @pytest.mark.parametrize("value", ["0", "-3", "many"])
@@ -229,13 +235,13 @@ def test_mirrored_cases_give_the_same_result(tmp_path, case_run):
     normal = [line for line in without_boxes(case_run["stdout"]) if "pa_half_site" not in line]
     flipped = [line for line in without_boxes(result.stdout) if "pa_half_site" not in line]
     assert normal == flipped
-    (_, _, message), = parse(result.stdout)[0]["pa_half_site"]
-    assert message.endswith("at track residue 0.000 um (normal)")
+    assert not parse(result.stdout)[0]["pa_half_site"]
 
 
-def test_half_site_cell_fails_mirrored(case_run):
-    (_, _, message), = case_run["findings"]["pa_half_site"]
-    assert message.endswith("at track residue 0.240 um (mirrored)")
+# The mirrored placement's tracks lie 0.24 um from the pad's, where a
+# patch from the track at 0.72 um overlaps the pad's right edge by 10 nm
+def test_half_site_cell_reaches_its_pad_mirrored(case_run):
+    assert not case_run["findings"]["pa_half_site"]
 
 
 def test_mirrored_kit_gives_the_same_result(tmp_path):
@@ -275,24 +281,34 @@ def test_clkinv_passes_normal_and_mirrored(clkinv):
 # Pin A's Metal1 is x 0.335 to 0.625 and y 1.480 to 1.800, and the only
 # track inside it is x = 0.480. The cut (0.19 um) leaves 0.05 um of
 # Metal1 on the left and the right, so the x sides take the end enclosure
-# and the y sides need 0.01 um: the centre runs from 1.480 + 0.01 + 0.095
-# = 1.585 to 1.800 - 0.01 - 0.095 = 1.695 um, 23 points on the 5 nm grid.
-# The other pair (0.01 um across, 0.05 um along) gives 1.625 to 1.655,
-# inside that range. A 0.72 um landing fits anywhere in the 3.78 um row.
+# and the y sides need 0.01 um: without a patch the centre runs from
+# 1.480 + 0.01 + 0.095 = 1.585 to 1.800 - 0.01 - 0.095 = 1.695 um, 23
+# points on the 5 nm grid. The other pair (0.01 um across, 0.05 um along)
+# gives 1.625 to 1.655, inside that range. A 0.72 um landing fits
+# anywhere in the 3.78 um row.
+#
+# With a patch, the 0.29 by 0.21 um patch is exactly as wide as the pad
+# and extends it flush above or below, so only M1.b to the nearest other
+# Metal1 limits it: the nmos column (x 0.330 to 0.590) ends at y 1.150
+# and the pmos column starts at 2.130, so the centre runs from 1.150 +
+# 0.18 + 0.105 = 1.435 to 2.130 - 0.18 - 0.105 = 1.845 um, 83 points. The
+# 0.21 by 0.29 um patch gives a range inside that one.
 def test_clkinv_pin_a_count_by_hand(clkinv):
     normal, _ = clkinv
-    positions, reached, placements, single = parse(normal.stdout)[2][("oc_clkinv_1", "A")]
-    assert positions == (1695 - 1585) // 5 + 1 == 23
+    positions, reached, placements, single, plain = parse(normal.stdout)[2][("oc_clkinv_1", "A")]
+    assert plain == (1695 - 1585) // 5 + 1 == 23
+    assert positions == (1845 - 1435) // 5 + 1 == 83
     assert not single
 
 
 # On the 0.42 um grid a placement j puts tracks at x = -0.48 j mod 0.42,
-# that is at residues 0, 0.06, ... 0.36 um. With the end enclosure along
-# y, pin A holds a cut centred from x 0.335 + 0.105 = 0.44 to 0.625 -
-# 0.105 = 0.52 um; only x = 0.48 (residue 0.06) falls inside, so 1 of 7.
+# that is at residues 0, 0.06, ... 0.36 um. The share counts positions
+# without a patch. With the end enclosure along y, pin A holds a cut
+# centred from x 0.335 + 0.105 = 0.44 to 0.625 - 0.105 = 0.52 um; only
+# x = 0.48 (residue 0.06) falls inside, so 1 of 7.
 def test_clkinv_pin_a_platform_share_by_hand(clkinv):
     normal, _ = clkinv
-    _, reached, placements, _ = parse(normal.stdout)[2][("oc_clkinv_1", "A")]
+    _, reached, placements, _, _ = parse(normal.stdout)[2][("oc_clkinv_1", "A")]
     assert (reached, placements) == (1, 7)
 
 
@@ -330,7 +346,7 @@ def test_positions_of_clkinv_pin_a_by_hand(tmp_path, clkinv):
     assert result.returncode == 0, result.stderr
     cells, points = read_positions(path)
     assert cells == {"oc_clkinv_1": (1440, 3780, 1)}
-    assert points[("oc_clkinv_1", "A")] == {(480, y) for y in range(1585, 1696, 5)}
+    assert points[("oc_clkinv_1", "A")] == {(480, y) for y in range(1435, 1846, 5)}
 
 
 def test_positions_from_the_abutment_deck_cannot_judge(tmp_path, clkinv):
@@ -389,7 +405,7 @@ def test_labelled_pin_passes(tmp_path):
     path = write_layout(tmp_path / "cell.gds", {"plain": pin_cell()})
     result = orthocheck(tmp_path, "pin_access", path)
     assert result.returncode == 0, result.stderr
-    assert parse(result.stdout)[2][("plain", "A")][0] == 17
+    assert parse(result.stdout)[2][("plain", "A")][4] == 17
 
 
 def test_missing_gds(tmp_path):
@@ -509,35 +525,46 @@ FIND_GDS = 'gds=$(cat "$(dirname "$results")/pin_access.files")\n'
 
 
 def test_results_with_garbled_pin_line(tmp_path):
-    body = FIND_GDS + HEAD_LINES + GRID_LINE + 'printf "pin\\tcell\\tA\\tmany\\t1\\nend\\t1\\t0\\n" >> "$results"\n'
+    body = FIND_GDS + HEAD_LINES + GRID_LINE + 'printf "pin\\tcell\\tA\\tmany\\t0\\t1\\nend\\t1\\t0\\n" >> "$results"\n'
     result, _ = fake_klayout(tmp_path, "pin_access", body)
     assert_cannot_judge(result, "not understood")
 
 
+# More positions without a patch than positions at all, and one less
+@pytest.mark.parametrize("plain, judged", [(4, False), (3, True)])
+def test_results_with_more_plain_positions_than_positions(plain, judged, tmp_path):
+    body = FIND_GDS + HEAD_LINES + GRID_LINE + f'printf "pin\\tcell\\tA\\t3\\t{plain}\\t1\\nend\\t1\\t0\\n" >> "$results"\n'
+    result, _ = fake_klayout(tmp_path, "pin_access", body)
+    if judged:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert_cannot_judge(result, "not understood")
+
+
 def test_results_with_pin_of_unknown_cell(tmp_path):
-    body = FIND_GDS + HEAD_LINES + GRID_LINE + 'printf "pin\\tother\\tA\\t3\\t1\\nend\\t1\\t0\\n" >> "$results"\n'
+    body = FIND_GDS + HEAD_LINES + GRID_LINE + 'printf "pin\\tother\\tA\\t3\\t0\\t1\\nend\\t1\\t0\\n" >> "$results"\n'
     result, _ = fake_klayout(tmp_path, "pin_access", body)
     assert_cannot_judge(result, "not understood")
 
 
 def test_results_with_more_placements_than_the_grid(tmp_path):
-    body = FIND_GDS + HEAD_LINES + GRID_LINE + 'printf "pin\\tcell\\tA\\t3\\t8\\nend\\t1\\t0\\n" >> "$results"\n'
+    body = FIND_GDS + HEAD_LINES + GRID_LINE + 'printf "pin\\tcell\\tA\\t3\\t0\\t8\\nend\\t1\\t0\\n" >> "$results"\n'
     result, _ = fake_klayout(tmp_path, "pin_access", body)
     assert_cannot_judge(result, "more placements than the grid has")
 
 
 def test_results_with_pins_and_no_grid(tmp_path):
-    body = FIND_GDS + HEAD_LINES + 'printf "pin\\tcell\\tA\\t3\\t1\\nend\\t1\\t0\\n" >> "$results"\n'
+    body = FIND_GDS + HEAD_LINES + 'printf "pin\\tcell\\tA\\t3\\t0\\t1\\nend\\t1\\t0\\n" >> "$results"\n'
     result, _ = fake_klayout(tmp_path, "pin_access", body)
     assert_cannot_judge(result, "without the platform grid")
 
 
 def test_results_well_formed_are_reported(tmp_path):
-    body = FIND_GDS + HEAD_LINES + GRID_LINE + 'printf "pin\\tcell\\tA\\t1\\t7\\nend\\t1\\t0\\n" >> "$results"\n'
+    body = FIND_GDS + HEAD_LINES + GRID_LINE + 'printf "pin\\tcell\\tA\\t1\\t1\\t7\\nend\\t1\\t0\\n" >> "$results"\n'
     result, _ = fake_klayout(tmp_path, "pin_access", body)
     assert result.returncode == 0, result.stderr
     _, _, pins, summary = parse(result.stdout)
-    assert pins[("cell", "A")] == (1, 7, 7, True)
+    assert pins[("cell", "A")] == (1, 7, 7, True, 1)
     assert summary == (1, 1, 1, 7)
 
 

@@ -231,9 +231,10 @@ module Orthocheck
       @lines << ['grid', name, path, pitch, offset, placements].join("\t")
     end
 
-    # A figure of one pin: legal via positions and platform placements reached
-    def pin(cell, name, positions, reached)
-      @lines << ['pin', cell, name, positions, reached].join("\t")
+    # A figure of one pin: legal via positions, those of them without a
+    # Metal1 patch, and platform placements reached
+    def pin(cell, name, positions, plain, reached)
+      @lines << ['pin', cell, name, positions, plain, reached].join("\t")
     end
 
     # A storage node that the LVS-extras deck found

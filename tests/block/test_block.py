@@ -213,29 +213,32 @@ def test_no_pin_is_reached_by_one_method_only():
 
 
 # Hand count for pin A of oc_clkinv_1. Its Metal1 is the LEF rectangle
-# 0.335 to 0.625 by 1.480 to 1.800 um. Only the track at 0.480 um holds a
-# 0.19 um cut: 0.385 to 0.575 um, with the 0.05 um end enclosure out to
-# 0.335 and 0.625 um exactly. The side enclosure of 0.01 um then goes up
-# and down, so the cut centre runs from 1.480 + 0.095 + 0.010 = 1.585 to
-# 1.800 - 0.095 - 0.010 = 1.695 um: 23 centres on the 5 nm grid. Their
-# 0.72 um landings fit inside the row less 0.105 um at either end.
+# 0.335 to 0.625 by 1.480 to 1.800 um, and only the track at 0.480 um
+# reaches it. The 0.29 by 0.21 um Metal1 patch of a cut on that track is
+# exactly as wide as the pad and extends it flush above or below, so only
+# M1.b to the nearest other Metal1 bounds the cut centre: the nmos column
+# below ends at 1.150 um and the pmos column above starts at 2.130 um, so
+# the centre runs from 1.150 + 0.18 + 0.105 = 1.435 to 2.130 - 0.18 -
+# 0.105 = 1.845 um, 83 centres on the 5 nm grid. The 0.21 by 0.29 um
+# patch gives a range inside that one. Their 0.72 um landings fit inside
+# the row less 0.105 um at either end.
 HAND_TRACK = 480
-HAND_LOW, HAND_HIGH = 1585, 1695
+HAND_LOW, HAND_HIGH = 1435, 1845
 
 
 @pytest.mark.parametrize("orient", ["R0", "MX"])
 def test_pin_a_of_the_inverter_against_a_hand_count(orient):
-    assert (HAND_HIGH - HAND_LOW) // 5 + 1 == 23
+    assert (HAND_HIGH - HAND_LOW) // 5 + 1 == 83
     lef = (ROOT / "lef" / "oc_clkinv_1.lef").read_text()
     assert "RECT 0.335 1.480 0.625 1.800 ;" in lef.split("PIN A")[1].split("END A")[0]
 
     deck = [line for line in report_lines("deck") if line.startswith("deck   oc_clkinv_1 A:")]
-    assert deck == ["deck   oc_clkinv_1 A: x 0.480 y 1.585-1.695"]
+    assert deck == ["deck   oc_clkinv_1 A: x 0.480 y 1.435-1.845"]
 
     row = [line.split() for line in report_lines("pin") if line.split()[1:4] == ["oc_clkinv_1", orient, "A"]]
     assert len(row) == 1
     instances, positions, router, on_track, at_deck = (int(value) for value in row[0][4:9])
-    assert positions == 23
+    assert positions == 83
 
     text = [line for line in report_lines("router") if line.startswith(f"router oc_clkinv_1 {orient} A:")]
     assert len(text) == 1
@@ -263,19 +266,21 @@ def positions_file(tmp_path, text):
 
 
 def test_positions_are_read(tmp_path):
-    path = positions_file(tmp_path, "cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\t1600\n"
-                                    "position\toc_x\tA\t480\t1605\nend\t2\n")
+    path = positions_file(tmp_path, "cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\t1600\tnone\t1400\n"
+                                    "position\toc_x\tA\t480\t1605\txy\t1400\nend\t2\n")
     cells, positions = compare_access.read_positions(path)
     assert cells == {"oc_x": (960, 3780)}
     assert positions == {("oc_x", "A"): {(480, 1600), (480, 1605)}}
 
 
 @pytest.mark.parametrize("text, words", [
-    ("cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\t1600\n", "no end line"),
-    ("cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\t1600\nend\t2\n", "counts 2"),
+    ("cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\t1600\tnone\t1400\n", "no end line"),
+    ("cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\t1600\tnone\t1400\nend\t2\n", "counts 2"),
     ("cell\toc_x\t960\t3780\t2\nend\t0\n", "2 track residues"),
-    ("cell\toc_x\t960\t3780\t1\nposition\toc_y\tA\t480\t1600\nend\t1\n", "not understood"),
-    ("cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\tlow\nend\t1\n", "not understood"),
+    ("cell\toc_x\t960\t3780\t1\nposition\toc_y\tA\t480\t1600\tnone\t1400\nend\t1\n", "not understood"),
+    ("cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\tlow\tnone\t1400\nend\t1\n", "not understood"),
+    ("cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\t1600\tz\t1400\nend\t1\n", "not understood"),
+    ("cell\toc_x\t960\t3780\t1\nposition\toc_x\tA\t480\t1600\nend\t1\n", "not understood"),
     ("cell\toc_x\t960\t3780\t1\nend\t0\nend\t0\n", "follows the end line"),
 ])
 def test_garbled_positions_fail(tmp_path, text, words):
@@ -289,11 +294,12 @@ def test_missing_positions_fail(tmp_path):
 
 
 def test_verdicts():
-    deck = {("oc_x", "A"): {(480, 1600)}, ("oc_x", "B"): {(960, 1600)}}
+    deck = {("oc_x", "A"): {(480, 1600)}, ("oc_x", "B"): {(960, 1600)}, ("oc_x", "E"): {(480, 1600)}}
     router = {("oc_x", "R0", "A"): [2, {(480, 1600), (480, 1500), (440, 1600)}, 0],
               ("oc_x", "R0", "B"): [1, set(), 0],
               ("oc_x", "R0", "C"): [1, {(480, 900)}, 0],
               ("oc_x", "R0", "D"): [1, set(), 0],
+              ("oc_x", "R0", "E"): [1, {(440, 1600)}, 0],
               ("oc_x", "MX", "A"): [0, set(), 3]}
     rows = {(row["orient"], row["pin"]): row for row in compare_access.compare(deck, router, 480)}
     assert rows[("R0", "A")]["verdict"] == "agree"
@@ -302,9 +308,10 @@ def test_verdicts():
     assert rows[("R0", "B")]["verdict"] == "deck only"
     assert rows[("R0", "C")]["verdict"] == "router only"
     assert rows[("R0", "D")]["verdict"] == "agree, neither reaches"
+    assert rows[("R0", "E")]["verdict"] == "deck only"
     assert rows[("MX", "A")]["verdict"] == "no net"
     lines = compare_access.report("c.toml", "b.odb", 480, 5, list(rows.values()))
-    assert "pins  4 pins by orientation, 2 disagree, 3 instance pins on no net" in lines
+    assert "pins  5 pins by orientation, 3 disagree, 3 instance pins on no net" in lines
     assert any(line.startswith("nonet  oc_x MX A: 3 instances") for line in lines)
 
 

@@ -181,6 +181,9 @@ def build(rules, template, end):
     half, side, cap = size.half, size.side, size.end
     y, tall = 1200, 800
 
+    # Positions without a patch, which the counts give. Past each limit
+    # a patch still reaches the pin, so only the count drops to zero.
+
     # Pin width: the cut and both side enclosures, and 5 nm less
     for name, trim in (("at", 0), ("past", 5)):
         case = writer.case(f"pa_width_{name}", "pin width meets the cut and its side enclosures")
@@ -191,8 +194,6 @@ def build(rules, template, end):
         lowest = y + cap + half
         case.via("A", writer.track, lowest, lowest - half - size.end_above)
         case.kit(ENCLOSURE, bool(trim))
-        if trim:
-            case.expect("PIN.access", "A")
 
     # Pin length: the cut and both end enclosures, and 5 nm less
     for name, trim in (("at", 0), ("past", 5)):
@@ -200,8 +201,6 @@ def build(rules, template, end):
         case.pin("A", writer.centred(size.cut + 2 * side, 1500, size.cut + 2 * cap - trim), 0 if trim else 1)
         case.via("A", writer.track, 1500 + cap + half, 1500 + cap - size.end_above)
         case.kit(ENCLOSURE, bool(trim))
-        if trim:
-            case.expect("PIN.access", "A")
 
     # Pin edge: the right edge just holds the cut on the track, and 5 nm short
     for name, trim in (("at", 0), ("past", 5)):
@@ -212,17 +211,15 @@ def build(rules, template, end):
         lowest = y + cap + half
         case.via("A", writer.track, lowest, lowest - half - size.end_above)
         case.kit(ENCLOSURE, bool(trim))
-        if trim:
-            case.expect("PIN.access", "A")
 
     # A pad on the track, and another net's shapes about it
-    def obstructed(name, claim, trim, watch):
+    def obstructed(name, claim, trim, watch, blocked=True):
         case = writer.case(name, claim)
         pad = writer.pad()
         case.pin("A", pad, 0 if trim else writer.pad_positions(pad))
         case.via("A", writer.track, (pad.bottom + pad.top) // 2, slot)
         case.kit(watch, bool(trim))
-        if trim:
+        if trim and blocked:
             case.expect("PIN.access", "A")
         return case
 
@@ -243,19 +240,22 @@ def build(rules, template, end):
         left = writer.track + size.wire // 2 + size.metal2_space - trim
         case.add("Metal2", db.Box(left, 400, left + size.wire, 3300))
 
-    # Another net's bare Via1 beside the cut, at V1_b and 5 nm closer
+    # Another net's bare Via1 beside the cut, at V1_b and 5 nm closer. A
+    # patch lets the cut move up and away from it.
     for name, trim in (("at", 0), ("past", 5)):
-        case = obstructed(f"pa_via_{name}", "cut keeps V1_b from another net's Via1", trim, ("V1.b",))
+        case = obstructed(f"pa_via_{name}", "cut keeps V1_b from another net's Via1", trim, ("V1.b",),
+                          blocked=False)
         left = writer.track + half + size.via_space - trim
         case.add("Via1", db.Box(left, 1550, left + size.cut, 1550 + size.cut))
 
     # Stacked pads of the via's own Metal1 size, 0.18 um apart on one
-    # track, and the same pads one track apart
+    # track, and the same pads one track apart. Without patches each has
+    # one position and the two block each other; patches let the cuts
+    # move apart, and the kit's DRC judges the positions without patches.
     pad_width, pad_height, gap = size.cut + 2 * cap, size.cut + 2 * side, 180
-    case = writer.case("pa_stacked", "pads reachable one by one block each other")
+    case = writer.case("pa_stacked", "pads with one position each without a patch")
     case.pin("A", writer.centred(pad_width, 1500, pad_height), 1)
     case.pin("B", writer.centred(pad_width, 1500 + pad_height + gap, pad_height), 1)
-    case.expect("PIN.together", "A", "B")
     upper = 1500 + pad_height + gap + side + half
     case.via("A", writer.track, 1500 + side + half, 1500 + side + half + half + size.end_above - size.landing)
     case.via("B", writer.track, upper, upper - half - size.end_above)
@@ -274,7 +274,6 @@ def build(rules, template, end):
         case.pin(first, writer.centred(pad_width, 1500, pad_height), 1)
         case.pin(second, writer.centred(pad_width, 1500 + pad_height + gap, pad_height), 1)
         case.pin(free, writer.pad(1500, 2 * writer.track), writer.pad_positions(writer.pad()))
-        case.expect("PIN.together", first, second)
 
     # A pin that spans two tracks gives the shared one to a pin that has
     # only that one
@@ -316,11 +315,12 @@ def build(rules, template, end):
     case.add("Via1", writer.centred(size.cut, 1550, size.cut))
     case.add("Metal2", writer.centred(size.wire, 1300, size.landing))
 
-    # Half a site more: the mirrored placement sees other tracks
-    case = writer.case("pa_half_site", "a mirrored cell of 2.5 sites misses its track", width=5 * writer.site // 2)
+    # Half a site more: the mirrored placement sees other tracks, where
+    # only a patch reaches the pad
+    case = writer.case("pa_half_site", "a mirrored cell of 2.5 sites reaches its pad by a patch",
+                       width=5 * writer.site // 2)
     pad = writer.pad()
     case.pin("A", pad, writer.pad_positions(pad))
-    case.expect("PIN.access", "A")
     return writer
 
 
