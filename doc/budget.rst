@@ -107,19 +107,22 @@ will need, not run, and stands as a row of ``signoff/pending``.
 3 CI
 ====
 
-``.ci/run`` on a clean clone with an empty HOME took 11 min 51 s
-(711.3 s) on 2 cores (``taskset -c 0,1``) on 2026-12-23, including the
+``.ci/run`` on a clean clone with an empty HOME took 19 min 14 s
+(1154.1 s) on 2 cores (``taskset -c 0,1``) on 2026-12-23, including the
 Debian packages, the Python virtual environment, the unit tests, the
 build into ``build/`` with the characterisation of both cells, the three
-decks over the kit's and the project's cells, the central block with its
-tests (section 5) and ``signoff run signoff/central.toml`` with its six
-faults. The unit tests took 4 min 50 s of it (pytest 290.5 s, the Tcl
-tests under a second), past the plan's 3 minutes for installs and unit
-tests before any install is counted. Among them are the decks' second
-methods, the LVS-extras cases and input tests (about 75 s) and the
-latch's second benches (``tests/test_latch.py``). The same day's run
-before the LVS-extras deck took 7 min 31 s with 3 min 21 s of unit
-tests.
+decks over the kit's and the project's cells with the router comparison
+of the pin-access deck (section 4), the central block with its tests
+(section 5) and ``signoff run signoff/central.toml`` with its six
+faults. The unit tests took 8 min 58 s of it (pytest 538.1 s, the Tcl
+tests under a second), three times the plan's 3 minutes for installs and
+unit tests. Most of that is second methods that run the kit's DRC or
+OpenROAD (the pin-access deck's vias, patches and drawn positions, the
+abutment pairs, a small router run), the LVS-extras cases and input
+tests, the pin-access deck twice over the kit's cells for the mirrored
+test, and the latch's second benches. Earlier runs of the same day took
+7 min 31 s before the LVS-extras deck and 11 min 51 s before the router's
+via, with 3 min 21 s and 4 min 50 s of unit tests.
 
 The plan's budget lines add to 54 minutes with 6 minutes of margin. The
 characterisation projected in section 2 is about 7 minutes over its line
