@@ -120,11 +120,12 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | `char/` | characterisation |
 | `decks/`, `decks/lib/` | KLayout decks, their shared Ruby and the template they read |
 | `bin/` | `orthocheck`, the deck driver |
+| `qa/slack/`, `qa/reference/` | compaction-slack element list and its longest-path reference (`doc/slack.rst`) |
 | `block/`, `block/central/` | central block: RTL, flow settings, tracks, cell maps and its checks |
 | `reports/` | deck reports on the kit's cells, the block's pin-access comparison |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/`, `misses.txt` |
-| `doc/` | design review table, budget, cell and deck descriptions |
+| `doc/` | design review table, budget, cell, deck and slack descriptions |
 
 The locked limits under `signoff/` are copied from the shared lock with
 `rsync -rl --exclude pending ../shared/lock/ .` and must not be edited.
