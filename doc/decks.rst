@@ -691,7 +691,15 @@ For each pin that the deck passes and the router reaches on no track,
 position on each track, with its patch and landing, into a copy of the
 cell and runs ``run_drc.py`` over them. A marker of a Metal1, Via1 or
 Metal2 rule near the drawn via, which the bare cell does not have, is a
-deck error and a row of ``tests/misses.txt``.
+deck error and a row of ``tests/misses.txt``, and so is a patch that
+joins another net. On 2026-12-23 the two positions drawn for
+``sg13g2_sdfbbp_1`` SCD, on the tracks at 0.48 and 0.96 um, had no marker
+and joined no other net. The pin's Metal1 spans x 0.510 to 0.840 um, so no
+track crosses it, and OpenROAD places its access points on the pin only.
+Before the deck refused patches on another net, the same run found every
+position it then accepted on ``sg13g2_a221oi_1`` A2 and on
+``sg13g2_sdfbbp_1`` SCE joining the pin to a neighbouring net, which the
+kit's DRC cannot see.
 
 2.8 Against the router in the block
 -----------------------------------
