@@ -32,7 +32,7 @@ BUILT_LEF  := $(CELLS:%=build/lef/%.lef)
 BUILT_LIB  := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views reports built cases decks block block-tests unit test signoff budget release-check release clean \
+.PHONY: all views reports built cases decks slack block block-tests unit test signoff budget release-check release clean \
         abut-fault-build abut-fault-check latch-fault-build latch-fault-check
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -60,7 +60,7 @@ lib/%.lib: build/lib/%.lib
 verilog/%.v: lib/typ_1p20V_25C/%.lib verilog/annotate.tcl
 	$(TCLSH) verilog/annotate.tcl $< $@
 
-reports: $(DECKS:%=reports/%.txt) reports/pin_access_router.txt reports/block_pin_access.txt
+reports: $(DECKS:%=reports/%.txt) reports/pin_access_router.txt reports/block_pin_access.txt reports/slack.txt
 
 reports/%.txt: build/reports/%.txt
 	@mkdir -p $(dir $@)
@@ -146,6 +146,24 @@ decks: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cdl/%.cdl
 	    [ -n "$$lef" ] && [ "$$lef" = "$$judged" ] \
 	        || { echo "decks: $$cell: the pin-access deck judged pins '$$judged', the LEF has '$$lef'"; exit 1; }; \
 	done
+
+# ----------------------------------------------------------------------
+#  Compaction slack: the project's and the kit's cells in one run
+# ----------------------------------------------------------------------
+
+SLACK_SRC := qa/slack/graph.tcl qa/slack/shapes.py qa/reference/longest.py bin/orthocheck tech/rules.tcl
+
+build/reports/slack.txt: $(SLACK_SRC) $(CELLS:%=build/gds/%.gds) $(KIT_GDS) $(VENV)/bin/python
+	@mkdir -p $(dir $@)
+	$(ORTHOCHECK) -out build/decks/slack slack $(CELLS:%=build/gds/%.gds) $(KIT_GDS) > $@.body \
+	    || { cat $@.body; rm -f $@.body; exit 1; }
+	{ echo "# reports/slack.txt: written by bin/orthocheck slack on the project's and the kit's cells (make reports)"; \
+	  cat $@.body; } > $@
+	rm -f $@.body
+
+# The committed report must be the one this run wrote
+slack: build/reports/slack.txt
+	diff -u reports/slack.txt build/reports/slack.txt
 
 # ----------------------------------------------------------------------
 #  Deck cases
@@ -270,6 +288,7 @@ unit: $(VENV)/bin/python
 test: unit
 	$(MAKE) -j2 built
 	$(MAKE) decks
+	$(MAKE) slack
 	$(MAKE) block
 	$(MAKE) block-tests
 	$(MAKE) signoff

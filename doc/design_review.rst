@@ -101,7 +101,11 @@ whose part is not built yet names the step that builds it and the row of
      - 6.7e8 triples on the kit's cells.
      - high
      - Arcs by a sweep; pruning only on the small cases.
-     - Not built yet: slack step (``plan:study:slack``).
+     - ``qa/slack/graph.tcl`` sweeps in y and joins only pairs that come
+       within the widest spacing, and prunes nothing. The kit's largest
+       graph, ``sg13g2_sdfbbp_1``, has 22,169 arcs, and the bounds of all
+       86 cells took 21.3 s (``doc/budget.rst``, section 6). Pruning waits
+       for the small cases of ``plan:study:branch_and_bound``.
    * - R8
      - The pin-access deck fails kit-like cells at the platform's grid.
      - At a 0.42 um Metal2 pitch only 52 of 255 kit pins pass at all
@@ -171,8 +175,10 @@ whose part is not built yet names the step that builds it and the row of
      - ``ceil(7.2/0.48)`` is 16 in Tcl.
      - low
      - Integer nanometres throughout.
-     - Layout coordinates are integer nm (``tests/grid.test``); the
-       7200 nm and 7201 nm cases come with the slack step.
+     - Layout coordinates are integer nm (``tests/grid.test``). The
+       bound is rounded to sites in integer nm (``slack::sites``):
+       ``tests/slack.test`` slack-2.1 to slack-2.3 (7200 nm is 15 sites,
+       7201 nm 16, 7199 nm 15).
    * - S1
      - A clock mux with one latch per side is not glitch-free between
        unrelated clocks.

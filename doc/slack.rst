@@ -11,10 +11,17 @@ the nodes of a graph whose arcs carry the least distances between them,
 and the longest path from the left to the right boundary is the width
 bound.
 
-Two parts are built: the element list (section 1) and the reference that
-takes the longest path of an arc file (section 3). The graph builder that
-writes the arc files, the width bound and its report stand as
-``plan:study:slack`` in ``signoff/pending``.
+The width bound is run as follows, and ``make reports`` writes
+``reports/slack.txt`` over the project's and the kit's cells in one run::
+
+   bin/orthocheck slack FILE.gds...
+
+The excess in sites is a figure and not a finding, so a run that judged
+every cell exits 0. A cell for which the graph cannot be built (a
+backward arc, a positive cycle, an element it cannot read) stops the run
+with exit 2 and the cell named, and so does any disagreement with the
+reference of section 4. The choice of dual arcs by branch and bound and
+its z3 reference are not built and stand in ``signoff/pending``.
 
 1 Elements
 ==========
@@ -88,7 +95,99 @@ comment. The records are listed in the table below.
    * - ``end NODES ARCS``
      - the counts of node and arc records, last
 
-3 Reference
+3 Graph and width bound
+=======================
+
+``qa/slack/graph.tcl`` builds the graph for compaction in x with every
+y held as drawn. Its terms are defined below, where the thesis
+transcript leaves them out.
+
+- A group is a set of elements that keep their drawn x offsets and share
+  one x variable: symbols and vertical wires that overlap, or meet end to
+  end, on layers that connect (Activ, GatPoly, the channel, Cont, Metal1
+  and Via1 as the kit connects them), and pieces of one layer that meet
+  side by side, which decomposition split from one shape.
+- Horizontal wires, and diffusion that meets a channel at its side, stretch
+  between the groups they join. Each end keeps its drawn overhang past the
+  outermost group it joins, so the slide of a wire on its landing is 0.
+  A rail, or a wire across the whole cell, stretches with the cell and
+  takes no arc.
+- The group order is the order of the groups' drawn left edges. Groups
+  interleave in real cells (27 of the kit's 84 cells have an arc against
+  that order), so such an arc is allowed, and the longest-path passes over
+  the groups in that order repeat until nothing changes. An arc whose head
+  group lies wholly left of its tail group as drawn contradicts the drawn
+  order and is an error, and so is a positive cycle, which shows as passes
+  beyond the node count.
+- The initial estimate and the width-change estimate belong to the
+  branch and bound of the dual-arc choice, which is not built. Here the
+  initial estimate is taken as the drawn layout, whose every arc holds,
+  and the width-change estimate of an arc as the rise of the longest
+  path when that arc is added to the graph.
+
+Separation arcs join every pair of elements on layers with a spacing
+rule, found by a sweep in y over pairs whose extents come within the
+widest spacing. Pairs whose drawn y gap is a spacing or more need no arc,
+which resolves each dual pair by its drawn vertical clearance. The x gap
+that a spacing s needs across a y gap g is s, or the whole nanometres of
+the square root of s squared less g squared when the two only come close
+at their corners, as the kit measures it. The rules are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Layers
+     - Key
+     - Not applied
+   * - Activ to Activ
+     - ``Act_b``
+     - source and drain of one gate, and pieces of one net
+   * - GatPoly and channel to each other
+     - ``Gat_b``
+     - pieces of one net
+   * - Cont to Cont, Via1 to Via1
+     - ``Cnt_b``, ``V1_b``
+     - never left out
+   * - Metal1 to Metal1
+     - ``M1_b``
+     - pieces of one net
+   * - Cont to a channel
+     - ``Cnt_f``
+     - a contact on the gate's own net
+   * - Activ to GatPoly
+     - ``Gat_d``
+     - a gate's own poly beside its own diffusion
+
+Every element also keeps half of its layer's spacing from the left and
+right boundaries. The longest path from the left to the right boundary
+is the width bound, rounded up to whole 0.48 um sites in integer
+nanometres (7200 nm is 15 sites and 7201 nm is 16). The report line
+gives the width, the bound and the excess in sites, and the groups on the
+critical path, each by the layer, net and corner of its first element::
+
+   SLACK  oc_clkinv_1  width  3 sites  bound  1.020 um =  3 sites  excess  0 sites  path: ...
+
+The arcs go to ``build/decks/slack/arcs/<cell>.arcs`` in the format of
+section 2, with one node for each group. The tests
+(``tests/slack.test``, ``tests/test_slack.py``) hold Figure 4.17 of the
+thesis, two paths of unequal length in both orders, a zero cycle, a
+positive cycle, a backward arc, the rounding at 7200 and 7201 nm, the
+Euclidean gap, three wires worked by hand (1.20 um), a horizontal wire that
+stretches between its groups, a negative excess,
+the bound of ``oc_clkinv_1`` worked by hand from its elements (1.02 um)
+and missing and garbled inputs.
+
+In the run of 2026-12-23 that wrote ``reports/slack.txt``, both project
+cells have no excess: ``oc_clkinv_1`` is 3 sites for a bound of 1.020 um
+and ``oc_dlatp_1`` 10 sites for 4.760 um. Of the kit's 84 cells, 15 have
+an excess of one site, among them ``sg13g2_dlhq_1`` (17 sites for
+7.674 um), and ``sg13g2_fill_8`` two. The bound holds for the drawn
+left-to-right order of the groups and the drawn y of every element; it
+is no bound on a layout that reorders or reshapes them.
+
+4 Reference
 ===========
 
 ``qa/reference/longest.py`` reads arc files and prints, for each, the

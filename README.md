@@ -72,6 +72,7 @@ The decks run in KLayout over every cell of the GDS files given:
     bin/orthocheck abutment build/gds/oc_clkinv_1.gds
     bin/orthocheck pin_access build/gds/oc_clkinv_1.gds
     bin/orthocheck lvs_extras build/gds/oc_dlatp_1.gds
+    bin/orthocheck slack build/gds/oc_dlatp_1.gds
 
 The report lists every cell judged and every finding. The exit status
 is 0 with no finding, 1 with findings and 2 when the deck cannot judge.
@@ -80,7 +81,10 @@ reads the Metal2 tracks from the kit's `sg13g2_tech.lef` and the
 platform's tracks from `$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl`.
 The LVS-extras deck runs the kit's own LVS on each cell against its CDL
 and reads the pin roles and storage loops of the project's cells from
-`decks/roles.tcl`.
+`decks/roles.tcl`. The slack run builds each cell's constraint graph and
+reports by how many sites the cell exceeds its width bound
+(`doc/slack.rst`); `reports/slack.txt` covers the project's and the
+kit's cells.
 
 ## 5 Tools
 
@@ -120,7 +124,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | `char/` | characterisation |
 | `decks/`, `decks/lib/` | KLayout decks, their shared Ruby and the template they read |
 | `bin/` | `orthocheck`, the deck driver |
-| `qa/slack/`, `qa/reference/` | compaction-slack element list and its longest-path reference (`doc/slack.rst`) |
+| `qa/slack/`, `qa/reference/` | compaction slack: element lists, constraint graph and width bound, and the longest-path reference (`doc/slack.rst`) |
 | `block/`, `block/central/` | central block: RTL, flow settings, tracks, cell maps and its checks |
 | `reports/` | deck reports on the kit's cells, the block's pin-access comparison |
 | `signoff/` | configurations, locked limits, pending list |
