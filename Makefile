@@ -151,7 +151,8 @@ decks: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cdl/%.cdl
 #  Compaction slack: the project's and the kit's cells in one run
 # ----------------------------------------------------------------------
 
-SLACK_SRC := qa/slack/graph.tcl qa/slack/shapes.py qa/reference/longest.py bin/orthocheck tech/rules.tcl
+SLACK_SRC := qa/slack/graph.tcl qa/slack/shapes.py qa/reference/longest.py bin/orthocheck tech/rules.tcl \
+             decks/template.json
 
 build/reports/slack.txt: $(SLACK_SRC) $(CELLS:%=build/gds/%.gds) $(KIT_GDS) $(VENV)/bin/python
 	@mkdir -p $(dir $@)
