@@ -156,7 +156,7 @@ SLACK_SRC := qa/slack/graph.tcl qa/slack/shapes.py qa/reference/longest.py bin/o
 
 build/reports/slack.txt: $(SLACK_SRC) $(CELLS:%=build/gds/%.gds) $(KIT_GDS) $(VENV)/bin/python
 	@mkdir -p $(dir $@)
-	$(ORTHOCHECK) -out build/decks/slack slack $(CELLS:%=build/gds/%.gds) $(KIT_GDS) > $@.body \
+	$(ORTHOCHECK) -out build slack $(CELLS:%=build/gds/%.gds) $(KIT_GDS) > $@.body \
 	    || { cat $@.body; rm -f $@.body; exit 1; }
 	{ echo "# reports/slack.txt: written by bin/orthocheck slack on the project's and the kit's cells (make reports)"; \
 	  cat $@.body; } > $@

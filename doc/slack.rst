@@ -169,8 +169,10 @@ critical path, each by the layer, net and corner of its first element::
 
    SLACK  oc_clkinv_1  width  3 sites  bound  1.020 um =  3 sites  excess  0 sites  path: ...
 
-The arcs go to ``build/decks/slack/arcs/<cell>.arcs`` in the format of
-section 2, with one node for each group. The tests
+The arcs go to ``build/slack/<cell>.arcs`` (under ``make``; the
+``-out`` folder of ``bin/orthocheck`` otherwise) in the format of section
+2, with one node for each group, and the element lists to
+``build/slack/elements/``. The tests
 (``tests/slack.test``, ``tests/test_slack.py``) hold Figure 4.17 of the
 thesis, two paths of unequal length in both orders, a zero cycle, a
 positive cycle, a backward arc, the rounding at 7200 and 7201 nm, the

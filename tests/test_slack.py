@@ -47,7 +47,7 @@ def test_clkinv_bound_by_hand(clkinv_gds, tmp_path):
 
 def test_arc_file_of_each_cell(clkinv_gds, tmp_path):
     orthocheck(tmp_path, "slack", clkinv_gds)
-    arcs = (tmp_path / "decks" / "slack" / "arcs" / "oc_clkinv_1.arcs").read_text().splitlines()
+    arcs = (tmp_path / "decks" / "slack" / "oc_clkinv_1.arcs").read_text().splitlines()
     assert arcs[-1].split()[0] == "end"
     assert int(arcs[-1].split()[2]) == sum(line.startswith("arc ") for line in arcs)
 
