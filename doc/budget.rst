@@ -309,7 +309,7 @@ cells and the kit's 84: the element lists of all 86 cells, the graphs and
 bounds in Tcl, and the scipy reference on the same arc files. The element
 lists took 2.5 s of it on ``taskset -c 0,1`` and the reference about
 1 s; the rest is the graph builder. The largest graph, that of
-``sg13g2_sdfbbp_1``, has 22,169 arcs, and ``sg13g2_sdfrbp_2`` has the most
+``sg13g2_sdfbbp_1``, has 22,278 arcs, and ``sg13g2_sdfrbp_2`` has the most
 elements (599). The step stays well inside the plan's 4 minutes for the
 slack width bound; the branch and bound and z3 on the small cases, which
 share that line, are not built.

@@ -103,7 +103,7 @@ whose part is not built yet names the step that builds it and the row of
      - Arcs by a sweep; pruning only on the small cases.
      - ``qa/slack/graph.tcl`` sweeps in y and joins only pairs that come
        within the widest spacing, and prunes nothing. The kit's largest
-       graph, ``sg13g2_sdfbbp_1``, has 22,169 arcs, and the bounds of all
+       graph, ``sg13g2_sdfbbp_1``, has 22,278 arcs, and the bounds of all
        86 cells took 21.3 s (``doc/budget.rst``, section 6). Pruning waits
        for the small cases of ``plan:study:branch_and_bound``.
    * - R8

@@ -110,6 +110,8 @@ transcript leaves them out.
 - Horizontal wires, and diffusion that meets a channel at its side, stretch
   between the groups they join. Each end keeps its drawn overhang past the
   outermost group it joins, so the slide of a wire on its landing is 0.
+  A stretching piece that joins no group, such as a sliver between two
+  other stretching pieces, keeps its drawn width as a group of its own.
   A rail, or a wire across the whole cell, stretches with the cell and
   takes no arc.
 - The group order is the order of the groups' drawn left edges. Groups
@@ -185,7 +187,7 @@ In the run of 2026-12-23 that wrote ``reports/slack.txt``, both project
 cells have no excess: ``oc_clkinv_1`` is 3 sites for a bound of 1.020 um
 and ``oc_dlatp_1`` 10 sites for 4.760 um. Of the kit's 84 cells, 15 have
 an excess of one site, among them ``sg13g2_dlhq_1`` (17 sites for
-7.674 um), and ``sg13g2_fill_8`` two. The bound holds for the drawn
+7.674 um), and none more. The bound holds for the drawn
 left-to-right order of the groups and the drawn y of every element; it
 is no bound on a layout that reorders or reshapes them.
 

@@ -231,6 +231,17 @@ proc slack::build {cell} {
     set group [groups $cell $roles]
     set anchors [anchors $cell $roles $group]
 
+    # A stretching piece that meets no group, such as a sliver between two
+    # other stretching pieces, keeps its drawn width as a group of its own
+    set next [expr {max(-1, [tcl::mathfunc::max {*}$group]) + 1}]
+    for {set index 0} {$index < [llength $roles]} {incr index} {
+        if {[lindex $roles $index] eq "stretch" && [lindex $anchors $index] eq ""} {
+            lset roles $index rigid
+            lset group $index $next
+            incr next
+        }
+    }
+
     # Drawn left edge of each group
     set origin {}
     foreach element $elements element_group $group {
