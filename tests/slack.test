@@ -142,6 +142,16 @@ test slack-3.5 {a horizontal wire stretches between its groups} -body {
     dict get $result bound
 } -result 680
 
+# A horizontal wire that joins no group keeps its drawn 0.80 um:
+# 0.09 + 0.80 + 0.18 + 0.16 + 0.09 = 1.32 um
+test slack-3.6 {a stretching piece alone keeps its width} -body {
+    set result [judge [elements alone 2400 {
+        {hwire Metal1 A  200 500 1000  660}
+        {vwire Metal1 B 1500 300 1660 1500}
+    }]]
+    dict get $result bound
+} -result 1320
+
 # ----------------------------------------------------------------------
 #  Element lists that cannot be read
 # ----------------------------------------------------------------------
