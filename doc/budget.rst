@@ -107,22 +107,60 @@ will need, not run, and stands as a row of ``signoff/pending``.
 3 CI
 ====
 
-``.ci/run`` on a clean clone with an empty HOME took 19 min 14 s
-(1154.1 s) on 2 cores (``taskset -c 0,1``) on 2026-12-23, including the
+``.ci/run`` on a clean clone with an empty HOME took 19 min 51 s
+(1191.4 s) on 2 cores (``taskset -c 0,1``) on 2026-12-23, including the
 Debian packages, the Python virtual environment, the unit tests, the
 build into ``build/`` with the characterisation of both cells, the three
 decks over the kit's and the project's cells with the router comparison
-of the pin-access deck (section 4), the central block with its tests
-(section 5) and ``signoff run signoff/central.toml`` with its six
-faults. The unit tests took 8 min 58 s of it (pytest 538.1 s, the Tcl
-tests under a second), three times the plan's 3 minutes for installs and
-unit tests. Most of that is second methods that run the kit's DRC or
-OpenROAD (the pin-access deck's vias, patches and drawn positions, the
-abutment pairs, a small router run), the LVS-extras cases and input
-tests, the pin-access deck twice over the kit's cells for the mirrored
-test, and the latch's second benches. Earlier runs of the same day took
-7 min 31 s before the LVS-extras deck and 11 min 51 s before the router's
-via, with 3 min 21 s and 4 min 50 s of unit tests.
+of the pin-access deck (section 4), the slack run (section 6), the
+central block with its tests (section 5) and ``signoff run
+signoff/central.toml`` with its six faults. The unit tests took 8 min
+51 s of it (pytest 532.0 s, the Tcl tests under a second), about three
+times the plan's 3 minutes for installs and unit tests. Earlier runs of
+the same day took 7 min 31 s before the LVS-extras deck, 11 min 51 s
+before the router's via and 19 min 14 s before the slack graph.
+
+The table below gives each test file's share of a separate pytest run of
+the same tests on ``taskset -c 0,1`` on 2026-12-23 (521.4 s in all, the
+sums of the tests' own times from pytest's JUnit record). The files at
+the top run the decks over the kit's cells or the kit's DRC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test file
+     - Tests
+     - Time
+   * - ``test_pin_access.py`` (the deck twice over the kit's cells)
+     - 95
+     - 143.0 s
+   * - ``test_pin_access_drawn.py`` (the kit's DRC on drawn positions)
+     - 27
+     - 73.4 s
+   * - ``test_lvs_extras.py``
+     - 52
+     - 71.0 s
+   * - ``test_pin_access_patch.py`` (with the kit's DRC on the patches)
+     - 69
+     - 51.6 s
+   * - ``test_abutment_pairs.py`` (the kit's DRC on the pairs)
+     - 6
+     - 49.5 s
+   * - ``test_pin_access_kit.py`` (the kit's DRC on the vias)
+     - 4
+     - 45.6 s
+   * - ``test_latch.py``
+     - 8
+     - 31.1 s
+   * - ``test_pin_access_router.py``
+     - 27
+     - 22.5 s
+   * - ``test_abutment.py``
+     - 166
+     - 18.7 s
+   * - the other seven files
+     - 115
+     - 13.8 s
 
 The plan's budget lines add to 54 minutes with 6 minutes of margin. The
 characterisation projected in section 2 is about 7 minutes over its line
