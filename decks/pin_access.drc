@@ -80,10 +80,6 @@ class Via
     @half + @metal1_end
   end
 
-  def independent_patches?(pitch)
-    pitch - 2 * patch_reach >= @metal1_space
-  end
-
   attr_reader :cut, :half, :metal1_side, :metal1_end, :metal2_end, :width, :length, :metal2_space,
               :via_space, :edge_keep, :grid, :site, :metal1_width, :metal1_space, :metal1_area,
               :metal1_wide_space, :metal1_wide, :metal1_run, :patch_keep

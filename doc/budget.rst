@@ -297,8 +297,8 @@ on no track through ``run_drc.py`` (``kit_deck_positions.py``) 1 min
 decks`` runs the router comparison, and the unit tests run the patch
 cases and a small router run. The deck's tests
 (``tests/test_lvs_extras.py``, 52 tests with about 30 single-cell runs)
-took 73 s in the session's own run and add to the unit tests that are
-already over their line.
+took 71.0 s in the pytest run of section 3's table and add to the unit
+tests that are already over their line.
 
 5 Central block
 ===============

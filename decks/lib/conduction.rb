@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 module Orthocheck
-  RAILS = { 'VDD' => 1, 'VSS' => 0 }.freeze
   PIN_ROLES = %w[clock data reset test output].freeze
 
   # Kit cells have no role table; their clock pin goes by name
@@ -353,7 +352,7 @@ module Orthocheck
       feedback(states, terminals, found, named, clocks)
       float(terminals)
       return unless @roles && @xref
-      role(states, terminals, rails, clocks, graph, found | named.values.flatten)
+      role(states, terminals, rails, clocks, graph, found, named)
     end
 
     private
@@ -458,7 +457,8 @@ module Orthocheck
       end
     end
 
-    def role(states, terminals, rails, clocks, graph, storage)
+    def role(states, terminals, rails, clocks, graph, found, named)
+      storage = found | named.values.flatten
       switched = @channels.nets.select do |net|
         levels = states.map { |_, values| values[net] }
         levels.none?(&:nil?) && levels.uniq.size > 1
@@ -468,7 +468,7 @@ module Orthocheck
         clock = clocks.find { |pin, _| pin == item.clock.upcase }
         next if clock.nil?
         chain = chain(clock.last, rails, terminals)
-        nodes = named_nodes[index]
+        nodes = named[index]
         groups.each do |device, group|
           next unless (group & nodes).any? && switched.include?(device.gate) && !chain.include?(device.gate)
           finding('LVSX.role', "device #{device.name} of the loop of #{item.nodes.join(', ')} is switched by " \
@@ -478,7 +478,7 @@ module Orthocheck
       @roles.pins.select { |_, kind| kind == 'data' }.each_key do |pin|
         net = port(pin.upcase)
         next if net.nil?
-        reached = reached(net, graph, groups)
+        reached = reached(net, graph, groups, rails.keys)
         next if (reached & storage).any?
         finding('LVSX.role', "data pin #{pin} reaches no storage node through a channel")
       end
@@ -492,7 +492,7 @@ module Orthocheck
     end
 
     # Through gates into channel groups, and through channels from a port
-    def reached(start, graph, groups)
+    def reached(start, graph, groups, rails)
       seen = { start => true }
       queue = [start]
       until queue.empty?
@@ -500,7 +500,7 @@ module Orthocheck
         following = graph[net].dup
         groups.each { |device, group| following.concat(group) if device.ends.include?(net) }
         following.each do |other|
-          next if seen[other] || RAILS.keys.include?(name(other).to_s.upcase)
+          next if seen[other] || rails.include?(other)
           seen[other] = true
           queue << other
         end

@@ -458,16 +458,22 @@ proc slack::sites {nm} {
 #  Files and report
 # ----------------------------------------------------------------------
 
+# The first element of each group, which names the group's node
+proc slack::firsts {cell graph} {
+    set first {}
+    foreach element [dict get $cell elements] element_group [dict get $graph group] {
+        if {$element_group >= 0 && ![dict exists $first $element_group]} { dict set first $element_group $element }
+    }
+    return $first
+}
+
 proc slack::write_arcs {path cell graph} {
     set handle [open $path w]
     puts $handle "# arcs of [dict get $cell name] for compaction in x, nm, written by qa/slack/graph.tcl"
     puts $handle "cell  [dict get $cell name]  [dict get $cell width]  [dict get $cell height]"
     puts $handle "node  0  left  -  -  -  0  0  0  [dict get $cell height]"
     puts $handle "node  1  right  -  -  -  [dict get $cell width]  0  [dict get $cell width]  [dict get $cell height]"
-    set first {}
-    foreach element [dict get $cell elements] element_group [dict get $graph group] {
-        if {$element_group >= 0 && ![dict exists $first $element_group]} { dict set first $element_group $element }
-    }
+    set first [firsts $cell $graph]
     for {set index 0} {$index < [dict size [dict get $graph origin]]} {incr index} {
         set element [dict get $first $index]
         set kind [expr {[dict get $element kind] in {hwire vwire} ? [dict get $element kind] : "symbol"}]
@@ -484,10 +490,7 @@ proc slack::write_arcs {path cell graph} {
 }
 
 proc slack::describe {cell graph path} {
-    set first {}
-    foreach element [dict get $cell elements] element_group [dict get $graph group] {
-        if {$element_group >= 0 && ![dict exists $first $element_group]} { dict set first $element_group $element }
-    }
+    set first [firsts $cell $graph]
     set words {}
     foreach node $path {
         if {$node < 2} { lappend words [expr {$node == 0 ? "left" : "right"}]; continue }
