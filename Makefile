@@ -32,7 +32,7 @@ BUILT_LEF  := $(CELLS:%=build/lef/%.lef)
 BUILT_LIB  := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views reports built cases decks slack block block-tests unit test signoff budget release-check release clean \
+.PHONY: all views reports built cases decks slack interpolation block block-tests unit test signoff budget release-check release clean \
         abut-fault-build abut-fault-check latch-fault-build latch-fault-check
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -60,7 +60,8 @@ lib/%.lib: build/lib/%.lib
 verilog/%.v: lib/typ_1p20V_25C/%.lib verilog/annotate.tcl
 	$(TCLSH) verilog/annotate.tcl $< $@
 
-reports: $(DECKS:%=reports/%.txt) reports/pin_access_router.txt reports/block_pin_access.txt reports/slack.txt
+reports: $(DECKS:%=reports/%.txt) reports/pin_access_router.txt reports/block_pin_access.txt reports/slack.txt \
+         reports/interpolation.txt
 
 reports/%.txt: build/reports/%.txt
 	@mkdir -p $(dir $@)
@@ -92,6 +93,58 @@ build/lib/$(1)/%.lib: build/extracted/%.spice build/lef/%.lef char/cells/%.tcl $
 	$(TCLSH) char/char.tcl -lef build/lef $$* $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rule,$(corner))))
+
+# ----------------------------------------------------------------------
+#  Tables between index points: each built Liberty against runs at the
+#  midpoints of its index values, the delay and slew tables from a
+#  characterisation there, the searched tables from two probes a point
+# ----------------------------------------------------------------------
+
+BETWEEN  := build/between
+VARIANTS := rows columns centres
+BETWEEN_SRC := char/between.tcl char/lib/libread.tcl char/cells/%.tcl $(CHAR_SRC)
+BETWEEN_LIBS = $(foreach variant,$(VARIANTS),$(BETWEEN)/$(1)/$(variant)/lib/$(1)/$(2).lib)
+BETWEEN_PROBES = $(foreach variant,$(VARIANTS),$(BETWEEN)/$(1)/$(variant)/$(2).probe.txt)
+
+# Exit 1 of a probe means a point beyond the limit
+define between_rule
+$(BETWEEN)/$(1)/$(2)/%.tcl: build/lib/$(1)/%.lib char/between.tcl char/lib/libread.tcl
+	@mkdir -p $$(dir $$@)
+	$(TCLSH) char/between.tcl grid $$< $(2) > $$@
+
+$(BETWEEN)/$(1)/$(2)/lib/$(1)/%.lib: $(BETWEEN)/$(1)/$(2)/%.tcl build/extracted/%.spice build/lef/%.lef $(BETWEEN_SRC)
+	$(TCLSH) char/char.tcl -grid $$< -searches 0 -lef build/lef -out $(BETWEEN)/$(1)/$(2) $$* $(1) \
+	    > $(BETWEEN)/$(1)/$(2)/$$*.log 2>&1 || { cat $(BETWEEN)/$(1)/$(2)/$$*.log; exit 1; }
+
+$(BETWEEN)/$(1)/$(2)/%.probe.txt: build/lib/$(1)/%.lib build/extracted/%.spice $(BETWEEN_SRC)
+	@mkdir -p $$(dir $$@)
+	$(TCLSH) char/between.tcl probe -out $(BETWEEN)/$(1)/$(2)/$$* $$< $(2) $$* $(1) > $$@.body \
+	    || { cat $$@.body; rm -f $$@.body; exit 1; }
+	mv $$@.body $$@
+endef
+$(foreach corner,$(CORNERS),$(foreach variant,$(VARIANTS),$(eval $(call between_rule,$(corner),$(variant)))))
+
+# Exit 1 of the comparison means a point beyond the limit
+define between_report
+$(BETWEEN)/$(1)/%.txt: build/lib/$(1)/%.lib $$(call BETWEEN_LIBS,$(1),%) $$(call BETWEEN_PROBES,$(1),%) \
+                       char/between.tcl char/lib/libread.tcl
+	$(TCLSH) char/between.tcl compare $$< $$(call BETWEEN_LIBS,$(1),$$*) > $$@.body \
+	    || { cat $$@.body; rm -f $$@.body; exit 1; }
+	{ echo "# $$* at $(1)"; cat $$@.body $$(call BETWEEN_PROBES,$(1),$$*); } > $$@
+	rm -f $$@.body
+endef
+$(foreach corner,$(CORNERS),$(eval $(call between_report,$(corner))))
+
+BETWEEN_REPORTS := $(foreach corner,$(CORNERS),$(CELLS:%=$(BETWEEN)/$(corner)/%.txt))
+
+build/reports/interpolation.txt: $(BETWEEN_REPORTS)
+	@mkdir -p $(dir $@)
+	{ echo "# reports/interpolation.txt: written by char/between.tcl on the Liberty of build/lib (make reports)"; \
+	  cat $^; } > $@
+
+# The committed report must be the one this run wrote
+interpolation: build/reports/interpolation.txt
+	diff -u reports/interpolation.txt build/reports/interpolation.txt
 
 $(BUILT_MAG) $(BUILT_LEF): | build
 build:
@@ -288,6 +341,7 @@ unit: $(VENV)/bin/python
 
 test: unit
 	$(MAKE) -j2 built
+	$(MAKE) -j2 interpolation
 	$(MAKE) decks
 	$(MAKE) slack
 	$(MAKE) block

@@ -5,12 +5,12 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach file {corners kitlib cdl deck search liberty} {
+foreach file {corners kitlib grid cdl deck search liberty} {
     source [file join $here lib $file.tcl]
 }
 
 proc usage {} {
-    puts stderr "usage: char.tcl ?-netlists DIR? ?-lef DIR? ?-out DIR? ?-limit RUNS? CELL CORNER"
+    puts stderr "usage: char.tcl ?-netlists DIR? ?-lef DIR? ?-out DIR? ?-limit RUNS? ?-grid FILE? ?-searches 0|1? CELL CORNER"
     exit 2
 }
 
@@ -43,6 +43,19 @@ proc read_cell {path} {
         }
     }
     return $cell
+}
+
+# Corner, cell description, CDL ports and extracted netlist of one cell
+proc load_cell {name corner_name netlists} {
+    global root
+    set corner [corners::get $corner_name]
+    set cell [read_cell [file join $root char cells $name.tcl]]
+    set ports [dict get [cdl::load [file join $root cdl $name.cdl] $name] ports]
+    set netlist [file join $netlists $name.spice]
+    if {![file readable $netlist]} {
+        error "char: $netlist: file missing (run signoff extract first)"
+    }
+    return [list $corner $cell $ports $netlist]
 }
 
 # ----------------------------------------------------------------------
@@ -94,6 +107,25 @@ proc arc_tables {arc corner points results slews loads} {
     return $tables
 }
 
+# Index of the table point nearest the grid's capacitance point, which
+# is on every product grid; a checking grid takes the nearest
+proc capacitance_index {slews loads} {
+    lassign $grid::capacitance_point slew load
+    set row [nearest $slews $slew]
+    set column [nearest $loads $load]
+    return [expr {$row * [llength $loads] + $column}]
+}
+
+proc nearest {values value} {
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {abs([lindex $values $index] - $value) < abs([lindex $values $best] - $value)} {
+            set best $index
+        }
+    }
+    return $best
+}
+
 # Charge over swing on the related pin, at one table point
 proc pin_capacitance {corner results index} {
     set vdd [dict get $corner vdd]
@@ -119,7 +151,7 @@ proc clocked_arc {cell corner netlist ports arc slews loads folder} {
     dict set tables type rising_edge
 
     set vdd [dict get $corner vdd]
-    set values [lindex $results [expr {[llength $loads] + 1}]]
+    set values [lindex $results [capacitance_index $slews $loads]]
     set rise [expr {-[lindex $values 3] / $vdd * 1e12}]
     set fall [expr {[lindex $values 12] / $vdd * 1e12}]
 
@@ -212,12 +244,21 @@ proc main {argv} {
     set netlists [file join $root build extracted]
     set lefs [file join $root lef]
     set out [file join $root build]
+    set override ""
+    set searches 1
     while {[string match -* [lindex $argv 0]]} {
         set argv [lassign $argv option value]
         switch -- $option {
             -netlists { set netlists $value }
             -lef      { set lefs $value }
             -out      { set out $value }
+            -grid     { set override $value }
+            -searches {
+                if {$value ni {0 1}} {
+                    error "char: -searches $value is not 0 or 1"
+                }
+                set searches $value
+            }
             -limit    {
                 if {![string is integer -strict $value] || $value < 1} {
                     error "char: search limit $value is not a positive count"
@@ -232,16 +273,11 @@ proc main {argv} {
     }
     lassign $argv name corner_name
 
-    set corner [corners::get $corner_name]
-    set cell [read_cell [file join $root char cells $name.tcl]]
-    set ports [dict get [cdl::load [file join $root cdl $name.cdl] $name] ports]
-    set netlist [file join $netlists $name.spice]
-    if {![file readable $netlist]} {
-        error "char: $netlist: file missing (run signoff extract first)"
-    }
+    lassign [load_cell $name $corner_name $netlists] corner cell ports netlist
     set area [read_area [file join $lefs $name.lef] $name]
-    set kit [kitlib::path $corner_name]
-    lassign [kitlib::template $kit TIMING_DELAY_7x7ds1] slews loads
+    set grid [grid::get [kitlib::path $corner_name] $override]
+    set slews [dict get $grid delay_slews]
+    set loads [dict get $grid delay_loads]
     set folder [file join $out char $corner_name $name]
     set started [clock milliseconds]
     set runs 0
@@ -251,15 +287,15 @@ proc main {argv} {
     set sequential [dict exists $cell latch]
     set constraints {}
     set pulse {}
-    if {$sequential} {
-        set indices [kitlib::template $kit CONSTRAINT_4x4]
+    if {$sequential && $searches} {
+        set indices [list [dict get $grid constraint_data] [dict get $grid constraint_clock]]
         foreach constraint [dict get $cell constraints] {
             lassign [constraint_tables $cell $corner $netlist $ports $constraint $indices [lindex $loads 0] $folder] tables count
             lappend constraints $tables
             incr runs $count
         }
         set clock [dict get $cell latch enable]
-        set pulse_slews [lindex [kitlib::template $kit mpw_CONSTRAINT_4x4] 0]
+        set pulse_slews [dict get $grid pulse_slews]
         lassign [pulse_width $cell $corner $netlist $ports $clock $pulse_slews [lindex $loads 0] $folder] widths count
         set pulse [dict create pin $clock slews $pulse_slews widths $widths]
         incr runs $count
@@ -275,9 +311,8 @@ proc main {argv} {
         incr runs [llength $points]
         lappend arcs [arc_tables $arc $corner $points $results $slews $loads]
 
-        # pin capacitance at the second slew and second load of the grid
         if {![dict exists $capacitance $related]} {
-            dict set capacitance $related [pin_capacitance $corner $results [expr {[llength $loads] + 1}]]
+            dict set capacitance $related [pin_capacitance $corner $results [capacitance_index $slews $loads]]
         }
     }
     set passive {}
@@ -318,19 +353,30 @@ proc main {argv} {
         leakage     $leakage \
         capacitance $capacitance \
         arcs        $arcs]
-    if {$sequential} {
+    if {$sequential && $searches} {
         dict set data constraints $constraints
-        dict set data constraint_slews [lrange [kitlib::template $kit CONSTRAINT_4x4] 0 1]
+        dict set data constraint_slews $indices
         dict set data pulse $pulse
         dict set data passive $passive
     }
     set path [file join $out lib $corner_name $name.lib]
     liberty::write $path $cell $data
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts "char: $name $corner_name: $runs runs in [format %.1f $seconds] s, wrote $path"
+    set notes {}
+    if {$deck::retries} {
+        lappend notes "$deck::retries run again after an abort"
+    }
+    if {$deck::late_aborts} {
+        lappend notes "$deck::late_aborts aborted past their last measure"
+    }
+    set again [expr {[llength $notes] ? " ([join $notes {, }])" : ""}]
+    puts "char: $name $corner_name: $runs runs$again in [format %.1f $seconds] s, wrote $path"
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr $message
-    exit 1
+# char/between.tcl sources this file for its procedures
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

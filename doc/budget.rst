@@ -43,27 +43,24 @@ windows (section 2).
 2 Characterisation
 ==================
 
-The characterisation of oc_clkinv_1 takes 102 runs: at each of the two
-corners, 49 table points for the A to Y arc, each one transient with a
-rising and a falling input edge, and 2 leakage states. ``make -j2`` on 2
-cores characterised both corners in 1.43 s and 1.55 s in two runs on
-2026-12-22 (``taskset -c 0,1 make -j2
-build/lib/typ_1p20V_25C/oc_clkinv_1.lib
-build/lib/slow_1p08V_125C/oc_clkinv_1.lib``).
+The tables hold the kit's index values and the points added to them
+(``doc/cells.rst``, section 1). The figures below come from one run of
+``make -j2 built`` from an empty ``build/lib`` on this project's build
+machine (2 cores) on 2026-12-23, with only the Tcl unit tests run beside
+it.
 
-The characterisation of oc_dlatp_1 took 748 runs at typ_1p20V_25C and
-770 at slow_1p08V_125C in the run of 2026-12-23 listed below. Each
-searched point took 8.4 (typ) and 8.7 (slow) bisection runs on average
-and 12 at most, against the plan's estimate of about six, and every setup
-and pulse-width point takes one reference run more. The edge points of
-each table cost 10 to 12 runs, because they start from wide steps, and
-the interior points 5 to 7. ``taskset -c 0,1 make -j2`` of the two latch
-Liberty files took 2 min 38 s (155.7 s for typ_1p20V_25C and 158.2 s for
-slow_1p08V_125C, in parallel, 308 s of CPU), within the 4 minutes allowed
-for the cell. The figure needs the two cores to itself, because each
-corner is one chain of ngspice processes. With one other ngspice job on
-the same two cores a corner took 268 s in the second review's runs.
-The runs of each corner are listed in the table below.
+The characterisation of oc_clkinv_1 takes 90 runs at each corner: 88
+table points of the A to Y arc, each one transient with a rising and a
+falling input edge, and 2 leakage states. Each corner took 2.4 to 3.3 s.
+
+The characterisation of oc_dlatp_1 took 5,712 runs at typ_1p20V_25C in
+833.7 s and 5,744 at slow_1p08V_125C in 850.3 s, in parallel, and the
+whole ``make -j2 built`` took 14 min 18 s (1,661 s of CPU). On the kit's
+index values it took 748 and 770 runs, 138.2 s and 144.8 s, and 2 min
+28 s for ``make -j2 built`` in a run of the same day. The runs of each
+table are listed below, with the runs that each searched point took on
+average. Every setup and pulse-width point takes one reference run
+more.
 
 .. list-table::
    :header-rows: 1
@@ -72,37 +69,57 @@ The runs of each corner are listed in the table below.
      - Points
      - Runs, typ_1p20V_25C
      - Runs, slow_1p08V_125C
+     - Runs on the kit's index values, typ and slow
    * - setup, D rising and falling, with reference runs
-     - 2 x 16
-     - 306
-     - 318
+     - 2 x 224
+     - 2,880 (6.4 a point)
+     - 2,900 (6.5 a point)
+     - 306 and 318
    * - hold, D rising and falling
-     - 2 x 16
-     - 244
-     - 250
+     - 2 x 224
+     - 2,428 (5.4 a point)
+     - 2,428 (5.4 a point)
+     - 244 and 250
    * - minimum pulse width, writing 1 and 0, with reference runs
-     - 2 x 4
-     - 94
-     - 98
+     - 2 x 11
+     - 222
+     - 234
+     - 94 and 98
    * - D to Q, GATE high
-     - 49
-     - 49
-     - 49
+     - 88
+     - 88
+     - 88
+     - 49 and 49
    * - GATE to Q, with the quiet edges of D and GATE
-     - 49
-     - 49
-     - 49
+     - 88
+     - 88
+     - 88
+     - 49 and 49
    * - leakage, each a write and an operating point
      - 6
      - 6
      - 6
+     - 6 and 6
 
-The plan's 15 minutes for ten cells at two corners will not hold at this
-cost. The clock gates, the clock mux and the reset latch add setup, hold,
-recovery and removal tables, which puts the ten cells at about 12,900
-runs, and at the latch's 308 s of CPU for 1,518 runs that is about 22
-minutes on 2 cores. The figure is reasoned from the tables those cells
-will need, not run, and stands as a row of ``signoff/pending``.
+The check between index points (``make interpolation``) characterises
+the delay and slew tables of both cells again at three grids of
+midpoints and runs two probes a point of every constraint and pulse
+width table. On the same machine on 2026-12-23, ``make -j2
+build/reports/interpolation.txt`` after the build above took 14 min 24 s
+(1,716 s of CPU). Each latch corner took 146 to 166 runs for each grid
+of midpoints of its delay tables (32 to 42 s) and two probes at each of
+2,462 points of its searched tables, with a reference run at every setup
+and pulse-width point.
+
+The plan's 15 minutes for ten cells at two corners will not hold. The
+latch alone now takes 14 minutes on 2 cores, and the clock gates, the
+clock mux and the reset latch add setup, hold, recovery and removal
+tables on the same 14 by 16 grid. At the latch's 7.5 times the runs of
+the kit's grid, the 12,900 runs projected for ten cells on the kit's
+grid become about 97,000, and at the latch's 0.145 s of CPU a run that
+is about 2 hours on 2 cores, with the check between index points on top.
+The figure is reasoned from the tables those cells will need, not run,
+and stands as a row of ``signoff/pending``.
 
 3 CI
 ====

@@ -40,6 +40,68 @@ state.
      - see the plan
      - pending
 
+The Liberty tables of every cell share the index values listed below
+(``char/lib/grid.tcl``). Each list holds the kit's values of the matching
+template and the points added to them, so that a figure quoted at a kit
+point stays on the grid. Slews are 20% to 80% times of a straight ramp
+and loads are capacitors on the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Template
+     - Index
+     - Values
+     - Kit template
+   * - ``oc_delay_8x11``, ``oc_power_8x11``
+     - input slew
+     - 18.6, 57.6, 96.6, 174, 329.4, 640.8, 1263, 2507.4 ps
+     - ``TIMING_DELAY_7x7ds1``
+   * - ``oc_delay_8x11``, ``oc_power_8x11``
+     - output load
+     - 1, 1.75, 5, 10, 15, 23.4, 39, 64.8, 108, 180, 300 fF
+     - ``TIMING_DELAY_7x7ds1``
+   * - ``oc_constraint_14x16``
+     - data slew
+     - 18.6, 60, 96.6, 150, 230, 329.4, 516.36, 650, 800, 1000, 1263,
+       1550, 1850, 2507.4 ps
+     - ``CONSTRAINT_4x4``
+   * - ``oc_constraint_14x16``
+     - enable slew
+     - 18.6, 60, 96.6, 150, 230, 329.4, 420, 516.36, 650, 800, 1000,
+       1263, 1550, 1850, 2200, 2507.4 ps
+     - ``CONSTRAINT_4x4``
+   * - ``oc_mpw_11``
+     - enable slew
+     - 18.6, 60, 96.6, 150, 230, 329.4, 516.36, 800, 1263, 1850,
+       2507.4 ps
+     - ``mpw_CONSTRAINT_4x4``
+   * - ``oc_passive_8``
+     - input slew
+     - as the delay slews
+     - ``passive_POWER_7x1ds1``
+
+STA interpolates between index values, so every delay, slew, constraint
+and pulse-width table must hold 5% or 2 ps there as well as at its
+points. ``char/between.tcl`` checks this at the midpoints of every index
+interval, along the first index, along the second, and at the centres of
+the table's cells. The delay and slew tables are characterised again at
+those points with the decks of ``char/char.tcl`` and compared with the
+table's bilinear value. A constraint or pulse width is not searched
+again. Each point is run twice with the characteriser's own stimulus and
+criteria, with the data or pulse at the lowest and at the highest value
+that lies within 5% or 2 ps of the table, and it must fail at the first
+and pass at the second. This bounds the cell's own threshold without the
+search's 1 ps resolution. ``make interpolation`` runs the check on the
+Liberty of ``build/lib`` and compares its report with
+``reports/interpolation.txt``. In its run of 2026-12-23 every point of
+both cells at both corners lay within the limit: 908 points of the
+inverter's tables and 1,816 of the latch's delay and slew tables at each
+corner, the worst at 0.71 of the limit (oc_clkinv_1 cell_rise at 1885.2
+ps and 3.375 fF, typ_1p20V_25C), and 2,462 points of the latch's
+searched tables at each corner. The points between the midpoints are
+not run, and the power tables are not checked between index values.
+
 2 oc_clkinv_1
 =============
 
@@ -163,7 +225,14 @@ loads depends more on the integration and the time step. In the second
 review's runs of 2026-12-23 the trapezoidal rule gave Q's internal power
 up to 16% away from Gear's (typ_1p20V_25C, 180 fF), and on the slow
 corner's GATE to Q arc Gear's tables lay 3.6% to 5.3% from a run with a
-four times finer step. A transient that aborts stops the build.
+four times finer step. A transient that aborts before the last time
+that its measures read is run once more with a largest step 0.7 times as
+long (``deck::transient`` in ``char/lib/deck.tcl``), and a second abort
+stops the build. With Gear's method ngspice still aborted the GATE to Q
+transient at 18.6 ps and 52 fF (typ_1p20V_25C) at the end of a data
+edge, and the shorter step runs through there. An abort in the last step
+of a run, after every measure, leaves the measures whole and is counted
+but not run again. ``char/char.tcl`` prints both counts.
 
 Leakage states are written first: a transient starts transparent with the
 data at the value to store, then sets the enable and the data to the
@@ -193,7 +262,7 @@ sg13g2_dlhq_1, which also drives two of its four clocked devices from a
 single inverter. A falling D, which the pmos on GN writes and the nmos on
 GN holds, therefore needs a setup and hold window that grows with GATE's
 slew (up to 298 ps at typ_1p20V_25C and 346 ps at slow_1p08V_125C),
-where a rising D needs 47 ps at most. The devices are listed below, in
+where a rising D needs 46 ps at most. The devices are listed below, in
 the order of the CDL.
 
 .. list-table::

@@ -831,3 +831,26 @@ are built in ``decks/lvs_extras.lvs`` and ``decks/lib/conduction.rb``.
        sit on its partner net and is never a port.
      - ``test_latch_storage_labels_are_no_pin_finding`` on
        ``oc_dlatp_1``; ``lx_storage_label_wrong`` gives ``LVSX.pin``.
+
+9 Tables between index points
+=============================
+
+The finding below came after both cells were characterised on the kit's
+index values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 22 7 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The kit's index values are too sparse between points.
+     - oc_clkinv_1, 96.6 ps, 5 fF: cell_rise 58.2 against 50.9 ps.
+     - high
+     - The project's own templates with added points.
+     - ``char/between.tcl`` (``make interpolation``).

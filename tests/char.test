@@ -172,6 +172,21 @@ test char-4.2 {unknown corner exits non-zero} -body {
     list $code [string match "*unknown corner nocorner*" $output]
 } -result {1 1}
 
+test char-4.3 {searches flag that is neither 0 nor 1} -body {
+    lassign [run_char -searches 2 -out [file join $scratch out] oc_clkinv_1 typ_1p20V_25C] code output
+    list $code [string match "*-searches 2 is not 0 or 1*" $output]
+} -result {1 1}
+
+test char-4.4 {grid file missing} -setup {
+    set netlists [file join $scratch dummy_netlists]
+    file mkdir $netlists
+    scratch_file [file join dummy_netlists oc_clkinv_1.spice] "* not run\n"
+} -body {
+    set absent [file join $scratch absent_grid.tcl]
+    lassign [run_char -grid $absent -netlists $netlists -out [file join $scratch out] oc_clkinv_1 typ_1p20V_25C] code output
+    list $code [string match "*grid: $absent: file missing*" $output]
+} -result {1 1}
+
 # ----------------------------------------------------------------------
 #  deck::run results
 # ----------------------------------------------------------------------
@@ -250,6 +265,60 @@ quit
 } -body {
     deck::run $dir $text RESULT 1
 } -returnCodes error -match glob -result "deck: [file join $scratch deck aborted deck.sp]: ngspice reported '*Timestep too small*'; see *"
+
+# The messages of a try that was run again are dropped with it, and
+# those after the RETRY line are read
+test char-5.12 {try run again after an abort} -setup {
+    set dir [file join $scratch deck retried]
+    set deck::retries 0
+    set lines [join [list "echo RUN" "echo doAnalyses: TRAN: Timestep too small" "echo tran simulation(s) aborted" \
+                         "echo RETRY" "echo RESULT 0 \$&v(b)"] \n]
+} -body {
+    list [deck::run $dir [format $divider $lines] RESULT 1] $deck::retries
+} -result {0.5 1}
+
+test char-5.13 {abort after the RETRY line} -setup {
+    set dir [file join $scratch deck twice]
+    set lines [join [list "echo RUN" "echo RETRY" "echo tran simulation(s) aborted" "echo RESULT 0 \$&v(b)"] \n]
+} -body {
+    deck::run $dir [format $divider $lines] RESULT 1
+} -returnCodes error -result "deck: [file join $scratch deck twice deck.sp]: ngspice reported 'tran simulation(s) aborted'; see [file join $scratch deck twice ngspice.log]"
+
+# The runaway of char-5.11 aborts at every step, so the shorter step
+# aborts too and stops the run
+test char-5.14 {transient that aborts again with the shorter step} -setup {
+    set dir [file join $scratch deck runaway]
+    set deck::retries 0
+    set text [join [list {* runaway for deck::transient} {V1 a 0 PWL(0 0 1n 1)} {R1 a b 1k} \
+        {B1 b 0 I = v(b) > 0.3 ? 1/(1.0000001n - time) : 0} {C1 b 0 1f} .control \
+        {*}[deck::transient 1e-12 2e-9 1e-11 1.9e-9] {meas tran peak max v(b) from=1.5n to=1.9n} \
+        {echo RESULT 0 $&peak} quit .endc .end] \n]
+} -body {
+    list [catch {deck::run $dir $text RESULT 1} message] $deck::retries [string match "*Timestep too small*" $message]
+} -result {1 1 1}
+
+# An abort in the last step, past the time that the measures need, leaves
+# them whole; one before that time does not. ngspice's echo stops at a
+# semicolon, so the tries are given as lines.
+test char-5.15 {abort past the needed time} -setup {
+    set deck::late_aborts 0
+} -body {
+    list [deck::late_abort [list "RUN 1.0E-09" "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 0" \
+                                 "tran simulation(s) aborted" "delay = 1e-10"]] $deck::late_aborts
+} -result {{{RUN 1.0E-09} {delay = 1e-10}} 1}
+
+test char-5.16 {abort before the needed time} -setup {
+    set deck::late_aborts 0
+    set try [list "RUN 1.0E-09" "doAnalyses: TRAN:  Timestep too small; time = 0.9e-09, timestep = 0" \
+                  "tran simulation(s) aborted"]
+} -body {
+    list [expr {[deck::late_abort $try] eq $try}] $deck::late_aborts
+} -result {1 0}
+
+test char-5.17 {abort in a try whose RUN line names no time} -body {
+    set try [list "RUN" "doAnalyses: TRAN:  Timestep too small; time = 2e-09, timestep = 0"]
+    expr {[deck::late_abort $try] eq $try}
+} -result 1
 
 test char-5.9 {run folder gets one thread} -body {
     set handle [open [file join $scratch deck two .spiceinit]]

@@ -56,3 +56,21 @@ def parse_numbers(text, path, what):
         except ValueError:
             raise LibertyParseError(f"{path}: {what}: {word.strip()!r} is not a number") from None
     return values
+
+
+# STA's value between index values: linear in each index, extrapolated
+# from the end interval
+def interval(values, value):
+    index = 0
+    while index < len(values) - 2 and value > values[index + 1]:
+        index += 1
+    low, high = values[index], values[index + 1]
+    return index, (value - low) / (high - low)
+
+
+def bilinear(first_index, second_index, rows, first_value, second_value):
+    row, first = interval(first_index, first_value)
+    column, second = interval(second_index, second_value)
+    lower = rows[row][column] * (1 - second) + rows[row][column + 1] * second
+    upper = rows[row + 1][column] * (1 - second) + rows[row + 1][column + 1] * second
+    return lower * (1 - first) + upper * first

@@ -15,8 +15,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from simtools import (LibertyParseError, clean_environment, extracted_netlist, parse_numbers,  # noqa: E402
-                      write_spiceinit)
+from simtools import (LibertyParseError, bilinear, clean_environment, extracted_netlist,  # noqa: E402
+                      parse_numbers, write_spiceinit)
 
 ROOT      = pathlib.Path(__file__).resolve().parent.parent
 CHAR      = ROOT / "char" / "char.tcl"
@@ -31,6 +31,11 @@ DELAY_SHARE = 0.5
 SLEW_LOW    = 0.2
 SLEW_HIGH   = 0.8
 RAMP_SHARE  = 0.6
+
+# Largest time step of the second simulation. A slow input into a small
+# load gives an output edge far sharper than the input ramp, and a step
+# of a twentieth of an 899.6 ps ramp put the output slew 9% high.
+MAX_STEP    = 2e-12
 
 # Enough polls to outlast any characterisation run; each poll reads /proc
 # once and then yields the core, so that the probe does not slow ngspice
@@ -82,6 +87,7 @@ def second_deck(netlist, section, vdd, temp, slew_ns, load_pf):
     fall_at = rise_at + ramp + window
     stop = fall_at + ramp + window
     mid, low, high = vdd * DELAY_SHARE, vdd * SLEW_LOW, vdd * SLEW_HIGH
+    step = min(ramp / 20, MAX_STEP)
     return f"""* {CELL} second simulation, {slew_ns} ns into {load_pf} pF
 .lib cornerMOSlv.lib {section}
 .include {netlist}
@@ -93,7 +99,7 @@ Vinput a 0 PWL(0 0 {rise_at:.6e} 0 {rise_at + ramp:.6e} {vdd} {fall_at:.6e} {vdd
 Cload y 0 {load_pf}p
 Xcell a y vdd vss {CELL}
 
-.tran {ramp / 100:.6e} {stop:.6e} 0 {ramp / 20:.6e}
+.tran {step / 5:.6e} {stop:.6e} 0 {step:.6e}
 
 * input rise gives the output fall, input fall the output rise
 .meas tran cell_fall trig v(a) val={mid} rise=1 targ v(y) val={mid} fall=1
@@ -124,19 +130,19 @@ def measure(folder, deck, tmp_path):
 #  Second simulation of table points
 # ----------------------------------------------------------------------
 
-# corner, model section, vdd, temp, slew index, load index
+# corner, model section, vdd, temp, slew (ns), load (pF), on the grid
 POINTS = [
-    ("typ_1p20V_25C",   "mos_tt", 1.20, 25,  0, 3),
-    ("slow_1p08V_125C", "mos_ss", 1.08, 125, 1, 4),
+    ("typ_1p20V_25C",   "mos_tt", 1.20, 25,  0.0186, 0.0648),
+    ("slow_1p08V_125C", "mos_ss", 1.08, 125, 0.0966, 0.108),
 ]
 
 
-@pytest.mark.parametrize("corner, section, vdd, temp, slew_index, load_index", POINTS,
+@pytest.mark.parametrize("corner, section, vdd, temp, slew, load", POINTS,
                          ids=[point[0] for point in POINTS])
-def test_second_simulation(extracted, tmp_path, corner, section, vdd, temp, slew_index, load_index):
+def test_second_simulation(extracted, tmp_path, corner, section, vdd, temp, slew, load):
     tables = read_tables(ROOT / "lib" / corner / f"{CELL}.lib")
     slews, loads, _ = tables["cell_rise"]
-    slew, load = slews[slew_index], loads[load_index]
+    slew_index, load_index = slews.index(slew), loads.index(load)
     table = {group: rows[slew_index][load_index] for group, (_, _, rows) in tables.items()}
 
     # A swapped edge would miss by more than the 2% allowed
@@ -149,6 +155,49 @@ def test_second_simulation(extracted, tmp_path, corner, section, vdd, temp, slew
     for group in GROUPS:
         assert measured[group] == pytest.approx(table[group], rel=0.02), \
             f"{group} at {corner}, {slew} ns, {load} pF: simulated {measured[group]:.6g} ns, Liberty {table[group]} ns"
+
+
+# ----------------------------------------------------------------------
+#  Second simulation between index points
+# ----------------------------------------------------------------------
+
+# STA interpolates between index values, so the tables must hold 5% or
+# 2 ps there too. Points are given by value, off the grid in load, slew
+# or both.
+BETWEEN_SHARE = 0.05
+BETWEEN_FLOOR = 0.002
+
+# corner, model section, vdd, temp, slew (ns), load (pF)
+BETWEEN_POINTS = [
+    ("typ_1p20V_25C",   "mos_tt", 1.20, 25,  0.0966, 0.005),
+    ("slow_1p08V_125C", "mos_ss", 1.08, 125, 0.0966, 0.007),
+    ("typ_1p20V_25C",   "mos_tt", 1.20, 25,  0.8996, 0.0048),
+]
+
+
+def test_bilinear_against_hand_values():
+    slews, loads = [1.0, 3.0, 5.0], [10.0, 20.0]
+    rows = [[1.0, 2.0], [3.0, 5.0], [4.0, 4.0]]
+    assert bilinear(slews, loads, rows, 2.0, 15.0) == pytest.approx(2.75)
+    assert bilinear(slews, loads, rows, 1.0, 20.0) == pytest.approx(2.0)
+    assert bilinear(slews, loads, rows, 3.0, 10.0) == pytest.approx(3.0)
+    assert bilinear(slews, loads, rows, 4.0, 10.0) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("corner, section, vdd, temp, slew, load", BETWEEN_POINTS,
+                         ids=[f"{point[0]}-{point[4] * 1e3:g}ps-{point[5] * 1e3:g}fF" for point in BETWEEN_POINTS])
+def test_second_simulation_between_points(extracted, tmp_path, corner, section, vdd, temp, slew, load):
+    tables = read_tables(ROOT / "lib" / corner / f"{CELL}.lib")
+    measured = measure(tmp_path / "sim", second_deck(extracted, section, vdd, temp, slew, load), tmp_path)
+    misses = []
+    for group in GROUPS:
+        slews, loads, rows = tables[group]
+        assert slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]
+        table = bilinear(slews, loads, rows, slew, load)
+        limit = max(BETWEEN_SHARE * measured[group], BETWEEN_FLOOR)
+        if abs(table - measured[group]) > limit:
+            misses.append(f"{group}: simulated {measured[group] * 1e3:.1f} ps, Liberty {table * 1e3:.1f} ps")
+    assert not misses, f"{corner}, {slew * 1e3:g} ps, {load * 1e3:g} fF: " + "; ".join(misses)
 
 
 def test_liberty_reader_names_garbled_file(tmp_path):
@@ -364,17 +413,33 @@ def test_annotate_garbled_table_value(tmp_path):
     liberty = tmp_path / "garbled.lib"
     text = (ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib").read_text()
 
-    # the value that annotate reads: second row, second column of cell_rise
-    table = re.search(r'cell_rise \(\w+\) \{.*?values \( \\\s*"[^"]*", \\\s*"([^"]*)"', text, re.S)
+    # the value that annotate reads: cell_rise at 96.6 ps and 23.4 fF
+    slews, loads, _ = read_tables(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib")["cell_rise"]
+    table = re.search(r'cell_rise \(\w+\) \{.*?values \((.*?)\);', text, re.S)
     assert table, "no cell_rise table"
-    row = table.group(1)
+    row = re.findall(r'"([^"]*)"', table.group(1))[slews.index(0.0966)]
     values = row.split(", ")
-    garbled = ", ".join(values[:1] + ["x" + values[1]] + values[2:])
+    column = loads.index(0.0234)
+    garbled = ", ".join(values[:column] + ["x" + values[column]] + values[column + 1:])
     assert text.count(row) == 1
     liberty.write_text(text.replace(row, garbled))
     result = annotate(tmp_path, liberty, copy)
     assert result.returncode != 0
     assert str(liberty) in result.stderr
+
+
+# The delays are read at 96.6 ps and 23.4 fF; a grid without either fails
+def test_annotate_grid_without_the_point(tmp_path):
+    copy = tmp_path / VERILOG.name
+    shutil.copy(VERILOG, copy)
+    liberty = tmp_path / "moved.lib"
+    text = (ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib").read_text()
+    assert text.count(", 0.0234,") >= 1
+    liberty.write_text(text.replace(", 0.0234,", ", 0.0235,"))
+    result = annotate(tmp_path, liberty, copy)
+    assert result.returncode != 0
+    assert "has no index_2 value 0.0234" in result.stderr
+    assert copy.read_bytes() == VERILOG.read_bytes()
 
 
 def test_annotate_without_specify_path(tmp_path):

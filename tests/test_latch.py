@@ -11,8 +11,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from simtools import (LibertyParseError, clean_environment, extracted_netlist, parse_numbers,  # noqa: E402
-                      write_spiceinit)
+from simtools import (LibertyParseError, bilinear, clean_environment, extracted_netlist,  # noqa: E402
+                      parse_numbers, write_spiceinit)
 
 ROOT      = pathlib.Path(__file__).resolve().parent.parent
 CELL      = "oc_dlatp_1"
@@ -96,23 +96,31 @@ def test_constraint_reader_missing_timing(tmp_path):
 
 
 # ----------------------------------------------------------------------
-#  Setup against a sweep of the data edge
+#  Setup and hold against a sweep of the data edge
 # ----------------------------------------------------------------------
 
-# GATE falls at a fixed time; D rises offset before it. Each offset is
+# GATE falls at a fixed time. For setup, D moves to the new value offset
+# before the edge; for hold, D moves away offset after it. Each offset is
 # one transient with a 5 ps step at most, and Q is read 4 ns after the
-# edge, later than the characteriser reads it. A first run with D 1.5 ns
-# clear of GATE's ramp gives the D to Q delay that the push-out bound
-# starts from.
-def sweep_deck(netlist, section, vdd, temp, data_slew, clock_slew, offsets):
+# later edge, later than the characteriser reads it. A setup sweep first
+# runs D 1.5 ns clear of GATE's ramp for the D to Q delay that the
+# push-out bound starts from. A hold is met while Q never moves half its
+# swing after D starts to move.
+def sweep_deck(netlist, section, vdd, temp, kind, edge, data_slew, clock_slew, offsets):
     data_ramp = data_slew * 1e-9 / RAMP_SHARE
     clock_ramp = clock_slew * 1e-9 / RAMP_SHARE
     early = data_ramp / 2 + clock_ramp / 2 + 1.5e-9
-    close = 0.5e-9 + data_ramp + early
-    check = close + clock_ramp / 2 + 4e-9
+    lead = early if kind == "setup" else data_ramp + clock_ramp + 0.2e-9
+    close = 0.5e-9 + data_ramp + lead
+    late = max(offsets) * 1e-12 + data_ramp if kind == "hold" else 0
+    check = close + clock_ramp / 2 + late + 4e-9
     step = min(data_ramp / 10, clock_ramp / 10, 5e-12)
     mid = vdd / 2
-    lines = [f"* {CELL} setup sweep, D {data_slew} ns, GATE {clock_slew} ns",
+    rising = edge == "rise"
+    old, new = (0, "{vdd}") if rising else ("{vdd}", 0)
+    sign = "-" if kind == "setup" else "+"
+    stored_high = rising if kind == "setup" else not rising
+    lines = [f"* {CELL} {kind} sweep, D {edge} {data_slew} ns, GATE {clock_slew} ns",
              f".lib cornerMOSlv.lib {section}",
              f".include {netlist}",
              f".temp {temp}",
@@ -121,52 +129,110 @@ def sweep_deck(netlist, section, vdd, temp, data_slew, clock_slew, offsets):
              "Vsupply VDD 0 {vdd}",
              "Vground VSS 0 0",
              f"Vgate GATE 0 PWL(0 {{vdd}} {close - clock_ramp / 2:.9e} {{vdd}} {close + clock_ramp / 2:.9e} 0)",
-             f"Vdata D 0 PWL(0 0 {{{close - data_ramp / 2:.9e}-offset}} 0 {{{close + data_ramp / 2:.9e}-offset}} {{vdd}})",
+             f"Vdata D 0 PWL(0 {old} {{{close - data_ramp / 2:.9e}{sign}offset}} {old} "
+             f"{{{close + data_ramp / 2:.9e}{sign}offset}} {new})",
              f"Xlatch {PORTS} {CELL}",
              f"Cload Q 0 {LOAD_PF}p",
              ".control",
              "let allowed = 0",
              "let arrive = 0",
-             f"alterparam offset={early * 1e12:.4f}p",
-             "reset",
-             f"tran {step / 5:.6e} {check + step:.6e} 0 {step:.6e}",
-             f"meas tran early trig v(d) val={mid} rise=1 targ v(q) val={mid} rise=1",
-             "echo EARLY $&early",
-             "let allowed = early * (1 + {:.3f})".format(PUSHOUT),
-             "destroy all"]
+             "let move = 0"]
+    if kind == "setup":
+        lines += [f"alterparam offset={early * 1e12:.4f}p",
+                  "reset",
+                  f"tran {step / 5:.6e} {check + step:.6e} 0 {step:.6e}",
+                  f"meas tran early trig v(d) val={mid} {edge}=1 targ v(q) val={mid} {edge}=1",
+                  "echo EARLY $&early",
+                  "let allowed = early * (1 + {:.3f})".format(PUSHOUT),
+                  "destroy all"]
     for index, offset in enumerate(offsets):
         lines += [f"alterparam offset={offset:.4f}p",
                   "reset",
                   f"tran {step / 5:.6e} {check + step:.6e} 0 {step:.6e}",
-                  f"meas tran stored find v(q) at={check:.9e}",
-                  f"let arrive = {close - offset * 1e-12:.9e} + allowed",
-                  "meas tran arrived find v(q) at=$&arrive",
-                  f"echo SWEEP {index} $&stored $&arrived",
+                  f"meas tran stored find v(q) at={check:.9e}"]
+        if kind == "setup":
+            lines += [f"let arrive = {close - offset * 1e-12:.9e} + allowed",
+                      "meas tran moved find v(q) at=$&arrive"]
+        else:
+            lines += [f"let move = {close + offset * 1e-12 - data_ramp / 2:.9e}",
+                      f"meas tran moved {'min' if stored_high else 'max'} v(q) from=$&move to={check:.9e}"]
+        lines += [f"echo SWEEP {index} $&stored $&moved",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", stored_high
 
 
-@pytest.mark.parametrize("corner, section, vdd, temp, data_index, clock_index", SETUP_POINTS,
-                         ids=[point[0] for point in SETUP_POINTS])
-def test_setup_against_sweep(extracted, tmp_path, corner, section, vdd, temp, data_index, clock_index):
-    data, clock, rows = constraint_table(ROOT / "lib" / corner / f"{CELL}.lib", "setup_falling", "rise_constraint")
-    setup = rows[data_index][clock_index] * 1e3
-    count = int(2 * SWEEP_HALF / SWEEP_STEP) + 1
-    offsets = [setup - SWEEP_HALF + index * SWEEP_STEP for index in range(count)]
-    log = run_ngspice(tmp_path / "sweep", sweep_deck(extracted, section, vdd, temp, data[data_index],
-                                                      clock[clock_index], offsets), tmp_path)
+# Least passing offset of a sweep; the sweep must cross once, from
+# failing to passing, inside its range
+def sweep_answer(extracted, tmp_path, corner, section, vdd, temp, kind, edge, data_slew, clock_slew, offsets):
+    deck, stored_high = sweep_deck(extracted, section, vdd, temp, kind, edge, data_slew, clock_slew, offsets)
+    log = run_ngspice(tmp_path / "sweep", deck, tmp_path)
     found = re.findall(r"^SWEEP \d+ (\S+) (\S+)", log, re.M)
-    assert len(found) == count, log
-    levels = [(float(final), float(arrived)) for final, arrived in found]
-    stored = [final > vdd / 2 and arrived > vdd / 2 for final, arrived in levels]
+    assert len(found) == len(offsets), log
+    levels = [(float(final), float(moved)) for final, moved in found]
+    if stored_high:
+        passed = [final > vdd / 2 and moved > vdd / 2 for final, moved in levels]
+    else:
+        passed = [final < vdd / 2 and moved < vdd / 2 for final, moved in levels]
+    assert not passed[0] and passed[-1], \
+        f"{corner} {kind} {edge}: no crossing between {offsets[0]:.1f} and {offsets[-1]:.1f} ps: {levels}"
+    first = passed.index(True)
+    assert all(passed[first:]), f"{corner} {kind} {edge}: not monotonic in the offset: {levels}"
+    return offsets[first]
 
-    # the sweep must cross once, from lost to stored, inside its range
-    assert not stored[0] and stored[-1], f"no crossing between {offsets[0]:.1f} and {offsets[-1]:.1f} ps: {levels}"
-    first = stored.index(True)
-    assert all(stored[first:]), f"stored value not monotonic in the offset: {levels}"
-    assert abs(offsets[first] - setup) <= AGREEMENT, \
-        f"{corner}: sweep stores from {offsets[first]:.1f} ps, Liberty setup {setup:.1f} ps"
+
+def sweep_offsets(centre, half, step):
+    count = int(round(2 * half / step)) + 1
+    return [centre - half + index * step for index in range(count)]
+
+
+# corner, model section, vdd, temp, data slew (ns), clock slew (ns), on the grid
+SETUP_POINTS = [
+    ("typ_1p20V_25C",   "mos_tt", 1.20, 25,  0.0186, 0.51636),
+    ("slow_1p08V_125C", "mos_ss", 1.08, 125, 1.263,  0.51636),
+]
+
+
+@pytest.mark.parametrize("corner, section, vdd, temp, data_slew, clock_slew", SETUP_POINTS,
+                         ids=[point[0] for point in SETUP_POINTS])
+def test_setup_against_sweep(extracted, tmp_path, corner, section, vdd, temp, data_slew, clock_slew):
+    data, clock, rows = constraint_table(ROOT / "lib" / corner / f"{CELL}.lib", "setup_falling", "rise_constraint")
+    setup = rows[data.index(data_slew)][clock.index(clock_slew)] * 1e3
+    offsets = sweep_offsets(setup, SWEEP_HALF, SWEEP_STEP)
+    found = sweep_answer(extracted, tmp_path, corner, section, vdd, temp, "setup", "rise", data_slew, clock_slew,
+                         offsets)
+    assert abs(found - setup) <= AGREEMENT, f"{corner}: sweep stores from {found:.1f} ps, Liberty setup {setup:.1f} ps"
+
+
+# STA interpolates between index values, so the constraint tables must
+# hold 5% or 2 ps there too. The sweep's half width covers the limit at
+# these values with room for the 0.5 ps step.
+BETWEEN_SHARE = 0.05
+BETWEEN_FLOOR = 2.0
+BETWEEN_HALF  = 5.0
+
+# corner, model section, vdd, temp, timing type, data edge, data slew,
+# clock slew (ns), off the grid in one slew or both
+BETWEEN_POINTS = [
+    ("typ_1p20V_25C",   "mos_tt", 1.20, 25,  "hold",  "rise", 0.0186, 0.098),
+    ("slow_1p08V_125C", "mos_ss", 1.08, 125, "hold",  "rise", 0.0186, 0.2),
+    ("typ_1p20V_25C",   "mos_tt", 1.20, 25,  "hold",  "fall", 0.0186, 0.2),
+    ("typ_1p20V_25C",   "mos_tt", 1.20, 25,  "setup", "rise", 0.098,  0.0186),
+]
+
+
+@pytest.mark.parametrize("corner, section, vdd, temp, kind, edge, data_slew, clock_slew", BETWEEN_POINTS,
+                         ids=[f"{p[0]}-{p[4]}-{p[5]}-{p[6] * 1e3:g}ps-{p[7] * 1e3:g}ps" for p in BETWEEN_POINTS])
+def test_constraint_between_points(extracted, tmp_path, corner, section, vdd, temp, kind, edge, data_slew,
+                                   clock_slew):
+    group = f"{edge}_constraint"
+    data, clock, rows = constraint_table(ROOT / "lib" / corner / f"{CELL}.lib", f"{kind}_falling", group)
+    table = bilinear(data, clock, rows, data_slew, clock_slew) * 1e3
+    offsets = sweep_offsets(round(table * 2) / 2, BETWEEN_HALF, SWEEP_STEP)
+    found = sweep_answer(extracted, tmp_path, corner, section, vdd, temp, kind, edge, data_slew, clock_slew, offsets)
+    limit = max(BETWEEN_SHARE * abs(found), BETWEEN_FLOOR)
+    assert abs(table - found) <= limit, \
+        f"{corner} {kind} {edge}: the sweep meets from {found:.1f} ps, Liberty {table:.1f} ps"
 
 
 # ----------------------------------------------------------------------
@@ -211,6 +277,107 @@ def test_leakage_from_either_stored_value(extracted, tmp_path, corner):
     for state, power in low.items():
         assert high[state] == pytest.approx(power, rel=0.01), \
             f"{corner} {state}: {power} pW from IQ = 0, {high[state]} pW from IQ = 1"
+
+
+# ----------------------------------------------------------------------
+#  Probes of char/between.tcl on a planted hold table
+# ----------------------------------------------------------------------
+
+# A 2 by 2 hold table from the committed Liberty, on neighbouring index
+# values, moved by a planted shift. The probe runs the table's centre at
+# the two bounds of the limit.
+PROBE_SLEWS = (0.0186, 0.06)
+PROBE_LIBERTY = """library (probe) {{
+  cell (oc_dlatp_1) {{
+    pin (D) {{
+      timing () {{
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (t) {{
+          index_1 ("{slews}");
+          index_2 ("{slews}");
+          values ("{row0}", "{row1}");
+        }}
+      }}
+    }}
+    pin (Q) {{
+      timing () {{
+        related_pin : "D";
+        timing_type : combinational;
+        cell_rise (t) {{
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.1, 0.2", "0.1, 0.2");
+        }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+def probe_hold(extracted, tmp_path, shift_ns):
+    data, clock, rows = constraint_table(ROOT / "lib" / "typ_1p20V_25C" / f"{CELL}.lib", "hold_falling",
+                                         "rise_constraint")
+    table = [[rows[data.index(row)][clock.index(column)] + shift_ns for column in PROBE_SLEWS]
+             for row in PROBE_SLEWS]
+    liberty = tmp_path / "probe.lib"
+    liberty.write_text(PROBE_LIBERTY.format(slews=", ".join(map(str, PROBE_SLEWS)),
+                                            row0=", ".join(f"{value:.6g}" for value in table[0]),
+                                            row1=", ".join(f"{value:.6g}" for value in table[1])))
+    result = subprocess.run(["tclsh", "char/between.tcl", "probe", "-netlists", str(extracted.parent),
+                             "-out", str(tmp_path / "out"), str(liberty), "centres", CELL, "typ_1p20V_25C"],
+                            cwd=ROOT, env=clean_environment(tmp_path), capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, timeout=600)
+    return result
+
+
+@pytest.mark.parametrize("shift, code, verdict", [(0.0, 0, None), (0.005, 1, "meets"), (-0.005, 1, "fails")],
+                         ids=["committed", "planted_long", "planted_short"])
+def test_probe_of_planted_hold(extracted, tmp_path, shift, code, verdict):
+    result = probe_hold(extracted, tmp_path, shift)
+    assert result.returncode == code, result.stdout + result.stderr
+    misses = [line for line in result.stdout.splitlines() if line.startswith("miss")]
+    if verdict is None:
+        assert not misses, result.stdout
+    else:
+        assert len(misses) == 1 and f"the cell {verdict} at" in misses[0], result.stdout
+    assert "probed 1 searched tables at 1 centres points" in result.stdout
+
+
+# ----------------------------------------------------------------------
+#  Transient that aborts once
+# ----------------------------------------------------------------------
+
+# At 18.6 ps and 52 fF the GATE to Q transient aborts at the end of a
+# data edge with a time step too small, and the run with the shorter
+# step passes; 51.9 fF runs through at the first try.
+ABORT_SCRIPT = """
+foreach file {corners cdl deck} {
+    source [file join char lib $file.tcl]
+}
+lassign $argv netlist folder
+set cell {}
+source [file join char cells oc_dlatp_1.tcl]
+set corner [corners::get typ_1p20V_25C]
+set ports [dict get [cdl::load [file join cdl oc_dlatp_1.cdl] oc_dlatp_1] ports]
+lassign [deck::clocked $cell $corner $netlist $ports [lindex [dict get $cell clocked] 0] {0.0186} {0.052 0.0519}] text
+set results [deck::run $folder $text POINT 2 22]
+puts "$deck::retries [lindex $results 0 0] [lindex $results 1 0]"
+"""
+
+
+def test_clocked_transient_run_again_after_abort(extracted, tmp_path):
+    script = tmp_path / "abort.tcl"
+    script.write_text(ABORT_SCRIPT)
+    result = subprocess.run(["tclsh", str(script), str(extracted), str(tmp_path / "run")], cwd=ROOT,
+                            env=clean_environment(tmp_path), capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    retries, retried, plain = result.stdout.split()
+    log = (tmp_path / "run" / "ngspice.log").read_text()
+    assert int(retries) == 1 and "aborted" in log, "the 52 fF transient no longer aborts; pick another point"
+    assert float(retried) == pytest.approx(float(plain), rel=0.005)
 
 
 # ----------------------------------------------------------------------

@@ -4,13 +4,12 @@
 # ----------------------------------------------------------------------
 
 # Each path "(IN => OUT) = (rise, fall);" takes cell_rise and cell_fall of
-# the IN to OUT arc at one table point: the second input slew and the
-# second load of the grid (96.6 ps, 23.4 fF on the kit's grid). Timing
-# checks take the first point of their constraint tables (18.6 ps on both
-# pins on the kit's grid).
+# the IN to OUT arc at one table point, 96.6 ps input slew and 23.4 fF.
+# Timing checks take their constraint tables at 18.6 ps on both pins.
+# Points are index values in ns and pF, found within 0.1 fs or 0.1 aF.
 
-set point {1 1}
-set check_point {0 0}
+set point {0.0966 0.0234}
+set check_point {0.0186 0.0186}
 
 proc fail {message} {
     puts stderr "annotate: $message"
@@ -55,7 +54,32 @@ proc table_value {path text pin related group point {type ""}} {
             fail "$path: $related to $pin: $group has no values"
         }
         set rows [regexp -all -inline {"[^"]*"} $values]
-        lassign $point row column
+        set table [string range $body $at end]
+        set position {}
+        foreach key {index_1 index_2} wanted $point {
+            if {![regexp "$key \\(\"(\[^\"\]*)\"\\);" $table -> list]} {
+                break
+            }
+            set found -1
+            set count 0
+            foreach entry [split $list ,] {
+                if {[string is double -strict [string trim $entry]] && abs([string trim $entry] - $wanted) <= 1e-7} {
+                    set found $count
+                }
+                incr count
+            }
+            if {$found < 0} {
+                fail "$path: $related to $pin: $group has no $key value $wanted"
+            }
+            lappend position $found
+        }
+        if {[llength $position] == 1 && [llength $rows] == 1} {
+            set position [list 0 [lindex $position 0]]
+        }
+        if {[llength $position] != 2} {
+            fail "$path: $related to $pin: $group has no index_1"
+        }
+        lassign $position row column
         set line [string trim [lindex $rows $row] {"}]
         set value [string trim [lindex [split $line ,] $column]]
         if {![string is double -strict $value]} {

@@ -3,6 +3,11 @@
 # ----------------------------------------------------------------------
 
 namespace eval deck {
+    # transients run again after an abort, and aborts past the needed
+    # time, over every deck so far
+    variable retries     0
+    variable late_aborts 0
+
     # Input edge starts here; the straight ramp runs 0 to 100% in slew / 0.6
     variable start      100e-12
     variable ramp_share 0.6
@@ -66,6 +71,44 @@ proc deck::header {title corner netlist {gear 1}} {
         ".temp [dict get $corner temp]" \
         ".options $options"]
     return [join $lines \n]
+}
+
+# One transient, run once more with a largest step 0.7 times as long when
+# it stops before the last time that its measures read (needed). ngspice
+# aborts now and then at the corner of a source's ramp with a time step
+# too small (the GATE to Q deck of oc_dlatp_1 at 18.6 ps and 52 fF,
+# typ_1p20V_25C), and the shorter step passes there. It also aborts at
+# times in the last step before the stop, past every measure. deck::run
+# drops the messages of a try that was run again and of an abort past
+# the needed time, and a second abort stops the build. Each value is a
+# number or the name of a vector of the control block.
+proc deck::transient {step stop largest needed} {
+    set values {}
+    set words {}
+    foreach value [list $step $stop $largest $needed] {
+        if {[string is double -strict $value]} {
+            lappend values [deck::number $value]
+            lappend words [deck::number $value]
+        } else {
+            lappend values $value
+            lappend words "\$&$value"
+        }
+    }
+    lassign $values - - largest_value needed_value
+    lassign $words step_word stop_word largest_word needed_word
+    return [list \
+        "echo RUN $needed_word" \
+        "tran $step_word $stop_word 0 $largest_word" \
+        "let reached = time\[length(time) - 1\]" \
+        "if reached lt $needed_value" \
+        "  echo RETRY" \
+        "  destroy all" \
+        "  let shorter = 0.7 * $largest_value" \
+        "  let shorter_step = shorter / 5" \
+        "  reset" \
+        "  echo RUN $needed_word" \
+        "  tran \$&shorter_step $stop_word 0 \$&shorter" \
+        "end"]
 }
 
 proc deck::largest_step {ramp load} {
@@ -143,7 +186,11 @@ proc deck::combinational {cell corner netlist ports arc slews loads} {
     # instance and sources
     set lines [list [deck::header "$name $related to $output at [dict get $corner name]" $corner $netlist]]
     lappend lines ".param vdd=$vdd slew=[lindex $slews 0]n cload=[lindex $loads 0]p"
-    lappend lines ".param ramp='slew/$ramp_share' t1=[deck::number $start] t2=1n"
+    # the first point's falling edge, so that the parsed waveform runs
+    # forward at every slew
+    set first_ramp [expr {[lindex $slews 0] * 1e-9 / $ramp_share}]
+    set first_t2 [expr {$start + $first_ramp + $settle + $settle_pf * [lindex $loads 0]}]
+    lappend lines ".param ramp='slew/$ramp_share' t1=[deck::number $start] t2=[deck::number $first_t2]"
     set drives [dict create \
         $related "Vin $related 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)" \
         $output  "Cload $output 0 {cload}"]
@@ -182,7 +229,7 @@ proc deck::combinational {cell corner netlist ports arc slews loads} {
             lappend lines "reset"
             # runs a little past the last window, where "find at" is out of range
             set tend [expr {$tstop + $tmax}]
-            lappend lines "tran [deck::number [expr {$tmax / 5.0}]] [deck::number $tend] 0 [deck::number $tmax]"
+            lappend lines {*}[deck::transient [expr {$tmax / 5.0}] $tend $tmax $tstop]
             foreach {window edge in_edge from to} [list 1 $first rise $t1 $t2 2 $second fall $t2 $tstop] {
                 lappend lines {*}[deck::window_measures $window "v($a) val=$mid $in_edge=1" $output $edge $from $to $vdd]
             }
@@ -294,7 +341,7 @@ proc deck::clocked {cell corner netlist ports arc slews loads} {
                 lappend lines "alterparam $parameter=[deck::number $value]"
             }
             lappend lines "reset"
-            lappend lines "tran [deck::number [expr {$tmax / 5.0}]] [deck::number [expr {$tstop + $tmax}]] 0 [deck::number $tmax]"
+            lappend lines {*}[deck::transient [expr {$tmax / 5.0}] [expr {$tstop + $tmax}] $tmax $tstop]
             foreach {window edge from to} [list 1 rise $open1 $close1 2 fall $open2 $close2] {
                 lappend lines {*}[deck::window_measures $window "v($a) val=$mid rise=$window" $output $edge $from $to $vdd]
             }
@@ -531,6 +578,26 @@ proc deck::leakage_table {cell corner states results} {
 #  Running
 # ----------------------------------------------------------------------
 
+# Lines of one try, without its abort messages when it aborted at or
+# after the time that its RUN line needs
+proc deck::late_abort {try} {
+    set needed [lindex [string trim [lindex $try 0]] 1]
+    if {![string is double -strict $needed]} {
+        return $try
+    }
+    set at ""
+    foreach line $try {
+        if {[regexp {[Tt]imestep too small; time = ([-+0-9.eE]+)} $line -> at]} {
+            break
+        }
+    }
+    if {$at eq "" || $at < $needed} {
+        return $try
+    }
+    incr deck::late_aborts
+    return [lsearch -all -inline -not -regexp $try {[Tt]imestep too small|simulation\(s\) aborted}]
+}
+
 # Runs one deck in its own folder and returns the values of the count
 # lines that start with tag; width, when given, is the values a line holds
 proc deck::run {dir text tag count {width 0}} {
@@ -553,6 +620,28 @@ proc deck::run {dir text tag count {width 0}} {
     set handle [open $log]
     set output [read $handle]
     close $handle
+
+    # a try that deck::transient ran again leaves its messages from its RUN
+    # line to the RETRY line
+    set kept {}
+    set try {}
+    foreach line [split $output \n] {
+        switch -glob -- [string trim $line] {
+            RUN* {
+                lappend kept {*}[deck::late_abort $try]
+                set try [list $line]
+            }
+            RETRY {
+                set try {}
+                incr deck::retries
+            }
+            default {
+                lappend try $line
+            }
+        }
+    }
+    set output [join [concat $kept [deck::late_abort $try]] \n]
+
     # an aborted transient leaves its measures on a cut waveform with no
     # error of their own
     set patterns {{^\s*Error.*$} {^.*failed.*$} {^.*Warning: .* not found.*$} {^.*non-increasing PWL.*$}

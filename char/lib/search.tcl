@@ -115,7 +115,7 @@ proc search::run_lines {kind vdd output edge load} {
     lappend lines "alterparam x = \$&x"
     lappend lines "let tstop = tcheck + tmax"
     lappend lines "reset"
-    lappend lines "tran \$&tstep \$&tstop 0 \$&tmax"
+    lappend lines {*}[deck::transient tstep tstop tmax tcheck]
     set y [string tolower $output]
     lappend lines "meas tran vfinal find v($y) at=\$&tcheck"
     set above [expr {$expect_high ? "gt" : "lt"}]
@@ -176,7 +176,7 @@ proc search::reference_lines {kind vdd data clock output edge load} {
     lappend lines "alterparam x = \$&x"
     lappend lines "let tstop = tcheck + tmax"
     lappend lines "reset"
-    lappend lines "tran \$&tstep \$&tstop 0 \$&tmax"
+    lappend lines {*}[deck::transient tstep tstop tmax tcheck]
     lappend lines "meas tran delay trig $from targ v($y) val=$mid $edge=1"
     lappend lines "let reference = delay"
     lappend lines "destroy all"
@@ -198,6 +198,8 @@ proc search::reference_lines {kind vdd data clock output edge load} {
 #   columns  points in a row
 #   load     capacitance on the output in pF
 #   sides    other inputs and their levels
+#   probes   optional: for each point, offsets in s to run once each in
+#            place of the search; each run prints PROBE point offset ok
 # Returns {deck points}, points holding {data_slew clock_slew}.
 proc search::deck {cell corner netlist ports spec} {
     variable resolution
@@ -329,6 +331,17 @@ proc search::deck {cell corner netlist ports spec} {
         }
         if {$kind ne "hold"} {
             lappend lines {*}[search::reference_lines $kind $vdd $data $clock $output $edge $load]
+        }
+        if {[dict exists $spec probes]} {
+            set probe 0
+            foreach offset [lindex [dict get $spec probes] $index] {
+                lappend lines "let x = [deck::number $offset]"
+                lappend lines {*}$run
+                lappend lines "echo PROBE $index $probe \$&ok"
+                incr probe
+            }
+            incr index
+            continue
         }
         lappend lines "let x = guess"
         lappend lines "let converged = 0"

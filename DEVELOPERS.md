@@ -23,6 +23,11 @@ draws it also brings it into the central block, in the same change.
 5. Drop the cell from the reason of `plan:block:central` in
    `signoff/pending`, and update the flow's time and memory in
    `doc/budget.rst` with the run that made them.
+6. Run `make interpolation`. Every table of the new cell must hold 5% or
+   2 ps at the midpoints between index values. A miss is mended by an
+   added point in `char/lib/grid.tcl`, which changes every cell's tables,
+   so the other cells' Liberty files and `reports/interpolation.txt` are
+   rebuilt in the same change.
 
 ## 2 Checks and tests
 

@@ -34,8 +34,10 @@ Two commands set up and run everything, from the project's root:
 
 `make` writes the committed views (`mag/`, `lef/`, `lib/<corner>/`,
 `verilog/`) and the reports (`reports/`): the deck reports on the kit's
-cells and the central block's pin-access comparison. `make test` builds
-the same views into `build/`, runs the decks on the project's cells,
+cells, the central block's pin-access comparison and the check of the
+Liberty tables between their index values. `make test` builds the same
+views into `build/`, checks the built tables between index values, runs
+the decks on the project's cells,
 where any finding fails, compares the kit reports with a fresh run,
 places and routes the central block, and runs `signoff run
 signoff/central.toml`, whose rebuilt check compares the views with the
@@ -121,12 +123,12 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 | `tech/` | rule look-up by key from the kit's JSON rule file |
 | `layout/`, `layout/lib/` | cell build scripts and shared procedures |
 | `mag/`, `cdl/`, `lef/`, `lib/`, `verilog/` | views |
-| `char/` | characterisation |
+| `char/` | characterisation, its index grid and the check between index values |
 | `decks/`, `decks/lib/` | KLayout decks, their shared Ruby and the template they read |
 | `bin/` | `orthocheck`, the deck driver |
 | `qa/slack/`, `qa/reference/` | compaction slack: element lists, constraint graph and width bound, and the longest-path reference (`doc/slack.rst`) |
 | `block/`, `block/central/` | central block: RTL, flow settings, tracks, cell maps and its checks |
-| `reports/` | deck reports on the kit's cells, the block's pin-access comparison |
+| `reports/` | deck reports on the kit's cells, the block's pin-access comparison, the Liberty tables between index values |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/`, `misses.txt` |
 | `doc/` | design review table, budget, cell, deck and slack descriptions |
