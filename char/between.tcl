@@ -16,15 +16,6 @@ namespace eval between {
     # tables that the comparison takes; the searched ones are probed
     variable groups {cell_rise cell_fall rise_transition fall_transition}
 
-    # grid key and axis of each index, by timing type
-    variable axes {
-        combinational   {delay_slews delay_loads}
-        rising_edge     {delay_slews delay_loads}
-        setup_falling   {constraint_data constraint_clock}
-        hold_falling    {constraint_data constraint_clock}
-        min_pulse_width {pulse_slews}
-    }
-
     # which indices each checking grid moves to the midpoints
     variable variants {
         rows    {1 0}
@@ -53,48 +44,30 @@ proc between::midpoints {values} {
 #  Checking grids
 # ----------------------------------------------------------------------
 
-# The index lists of a Liberty by grid key; tables of one key must agree
-proc between::grid_of {path tables} {
-    variable axes
-    set grid [dict create]
-    foreach table $tables {
-        set type [dict get $table type]
-        if {![dict exists $axes $type]} {
-            error "between: $path: timing type $type has no grid"
-        }
-        foreach key [dict get $axes $type] values [dict get $table indices] {
-            if {$key eq ""} { continue }
-            if {[dict exists $grid $key] && [dict get $grid $key] ne $values} {
-                error "between: $path: two tables give $key as {[dict get $grid $key]} and {$values}"
-            }
-            dict set grid $key $values
-        }
-    }
-    return $grid
-}
-
-# Grid file for char.tcl -grid: the first index of each table at its
-# midpoints for rows, the second for columns, both for centres. A table of
-# one index always takes its midpoints.
+# Grid file for char.tcl -grid with -searches 0: the delay and slew
+# tables' slews at their midpoints for rows, their loads for columns,
+# both for centres
 proc between::grid_file {path variant} {
-    variable axes
     variable variants
+    variable groups
     if {![dict exists $variants $variant]} {
         error "between: checking grid $variant is not rows, columns or centres"
     }
-    set moved [dict get $variants $variant]
-    set grid [between::grid_of $path [libread::tables $path]]
-    set lines [list "# grid for char.tcl: $variant of $path, written by char/between.tcl"]
-    dict for {key values} $grid {
-        set axis 0
-        foreach {type keys} $axes {
-            if {[lsearch -exact $keys $key] >= 0} {
-                set axis [lsearch -exact $keys $key]
-                set single [expr {[llength $keys] == 1}]
-                break
-            }
+    set grid {}
+    foreach table [libread::tables $path] {
+        if {[dict get $table group] ni $groups} { continue }
+        set indices [dict get $table indices]
+        if {$grid ne "" && $grid ne $indices} {
+            error "between: $path: two delay tables on the grids {$grid} and {$indices}"
         }
-        if {$single || [lindex $moved $axis]} {
+        set grid $indices
+    }
+    if {$grid eq ""} {
+        error "between: $path: no delay or slew table"
+    }
+    set lines [list "# grid for char.tcl: $variant of $path, written by char/between.tcl"]
+    foreach key {delay_slews delay_loads} values $grid moved [dict get $variants $variant] {
+        if {$moved} {
             set values [between::midpoints $values]
         }
         lappend lines "dict set grid $key {$values}"
@@ -201,15 +174,16 @@ proc between::compare {path checked} {
     return [list $lines $misses]
 }
 
-# Slews in ps, loads in fF
+# Slews in ps, and the second index of a delay table, the load, in fF
 proc between::point_text {type point} {
-    variable axes
+    set units {ps ps}
+    if {$type in {combinational rising_edge}} {
+        set units {ps fF}
+    }
     set words {}
-    foreach value $point key [dict get $axes $type] {
-        if {$key eq "delay_loads"} {
-            lappend words "[format %g [expr {$value * 1e3}]] fF"
-        } else {
-            lappend words "[format %g [expr {$value * 1e3}]] ps"
+    foreach value $point unit $units {
+        if {$value ne ""} {
+            lappend words "[format %g [expr {$value * 1e3}]] $unit"
         }
     }
     return [join $words ", "]

@@ -183,14 +183,14 @@ test between-2.9 {file without a library group} -setup {
 #  Checking grids
 # ----------------------------------------------------------------------
 
-test between-3.1 {rows move the first index to its midpoints} -setup {
+test between-3.1 {rows move the slews to their midpoints} -setup {
     set path [scratch_file grid.lib [liberty_text [list $delay \
         {D G setup_falling rise_constraint {{0.02 0.5} {0.02 0.5 1.2}} {{1 2 3} {4 5 6}}} \
         {G G min_pulse_width rise_constraint {{0.02 0.5 1.2}} {{1 2 3}}}]]]
 } -body {
     lassign [run_between grid $path rows] code output
     list $code [lrange [split $output \n] 1 end]
-} -result {0 {{dict set grid delay_slews {0.02}} {dict set grid delay_loads {0.001 0.021}} {dict set grid constraint_data {0.26}} {dict set grid constraint_clock {0.02 0.5 1.2}} {dict set grid pulse_slews {0.26 0.85}}}}
+} -result {0 {{dict set grid delay_slews {0.02}} {dict set grid delay_loads {0.001 0.021}}}}
 
 test between-3.2 {columns and centres} -setup {
     set path [scratch_file grid.lib [liberty_text [list $delay]]]
@@ -210,7 +210,13 @@ test between-3.4 {two delay tables on different grids} -setup {
         {Y A combinational cell_fall {{0.01 0.04} {0.001 0.021}} {{0.1 0.3} {0.1 0.3}}}]]]
 } -body {
     run_between grid $path rows
-} -result [list 2 "between: [file join $scratch two.lib]: two tables give delay_slews as {0.01 0.03} and {0.01 0.04}"]
+} -result [list 2 "between: [file join $scratch two.lib]: two delay tables on the grids {{0.01 0.03} {0.001 0.021}} and {{0.01 0.04} {0.001 0.021}}"]
+
+test between-3.5 {grid of a Liberty without a delay table} -setup {
+    set path [scratch_file nodelay.lib [liberty_text {{G G min_pulse_width rise_constraint {{0.02 0.5}} {{1 2}}}}]]
+} -body {
+    run_between grid $path rows
+} -result [list 2 "between: [file join $scratch nodelay.lib]: no delay or slew table"]
 
 # ----------------------------------------------------------------------
 #  Comparison
