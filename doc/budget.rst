@@ -124,23 +124,30 @@ and stands as a row of ``signoff/pending``.
 3 CI
 ====
 
-``.ci/run`` on a clean clone with an empty HOME took 19 min 51 s
-(1191.4 s) on 2 cores (``taskset -c 0,1``) on 2026-12-23, including the
-Debian packages, the Python virtual environment, the unit tests, the
-build into ``build/`` with the characterisation of both cells, the three
+``.ci/run`` on a clean clone with an empty HOME took 53 min 19 s on 2
+cores (``taskset -c 0,1``) on 2026-12-23, on the commit that added the
+project's index grids and the check between index points, and ended
+``SIGNOFF PASS``. It includes the Debian packages, the Python virtual
+environment, the unit tests, the build into ``build/`` with the
+characterisation of both cells (the latch's corners 792.3 s and 821.3 s,
+in parallel), the check between index points (section 2), the three
 decks over the kit's and the project's cells with the router comparison
 of the pin-access deck (section 4), the slack run (section 6), the
 central block with its tests (section 5) and ``signoff run
-signoff/central.toml`` with its six faults. The unit tests took 8 min
-51 s of it (pytest 532.0 s, the Tcl tests under a second), about three
-times the plan's 3 minutes for installs and unit tests. Earlier runs of
-the same day took 7 min 31 s before the LVS-extras deck, 11 min 51 s
-before the router's via and 19 min 14 s before the slack graph.
+signoff/central.toml`` with its six faults. The unit tests took pytest
+757.4 s of it, about four times the plan's 3 minutes for installs and
+unit tests. The same run took 19 min 51 s on the kit's index values
+earlier that day, so the characterisation on the added points and its
+check add about half an hour.
 
 The table below gives each test file's share of a separate pytest run of
-the same tests on ``taskset -c 0,1`` on 2026-12-23 (521.4 s in all, the
-sums of the tests' own times from pytest's JUnit record). The files at
-the top run the decks over the kit's cells or the kit's DRC.
+the tests before the index grids were added, on ``taskset -c 0,1`` on
+2026-12-23 (521.4 s in all, the sums of the tests' own times from
+pytest's JUnit record). The files at the top run the decks over the
+kit's cells or the kit's DRC. The table was not measured again. The
+benches between index points put ``test_char.py`` and ``test_latch.py``
+at 159.4 s together, in a run of those two files alone on the same
+day.
 
 .. list-table::
    :header-rows: 1
@@ -179,12 +186,12 @@ the top run the decks over the kit's cells or the kit's DRC.
      - 115
      - 13.8 s
 
-The plan's budget lines add to 54 minutes with 6 minutes of margin. The
-characterisation projected in section 2 is about 7 minutes over its line
-and the unit tests are 1.5 minutes over theirs before any install, so the
-60 minutes that CI is allowed are projected to be overrun once every cell
-and both blocks exist. The projection stands as a row of
-``signoff/pending``.
+The plan's budget lines add to 54 minutes with 6 minutes of margin. CI
+already takes 53 minutes with two cells, the characterisation projected
+in section 2 is about 2 hours against its 15 minutes, and the unit tests
+are 9.6 minutes over theirs before any install, so the 60 minutes that
+CI is allowed will be overrun with the next cell. The projection stands
+as a row of ``signoff/pending``.
 
 4 Decks
 =======
